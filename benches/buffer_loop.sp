@@ -1,0 +1,42 @@
+* Buffer loop gain into 2 pF
+
+.param level=0.75
+
+* supplies and bias
+Vavdd avdd 0 {vdd}
+Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
+
+* follower's and comparator's bias loads
+XLF ibfol ibfol avdd avdd sg13_hv_pmos w=4u l=2u
+XLC ibcmp ibcmp avdd avdd sg13_hv_pmos w=4u l=2u
+
+* level through a tracking hold
+Vlevel level 0 {level}
+Rlevel level fol 1k
+Vhold holdsrc 0 0
+Rhold holdsrc hold 1k
+Xhold fol hld hold avdd 0 redac_hold
+
+* buffer, with a probe source in its feedback path
+Xbuf hld vout ibbuf avdd 0 redac_buffer
+XCL vout 0 cap_cmim w=36.5u l=36.5u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* loop gain at three levels, injected in series with the feedback wire
+foreach lev 0.25 0.75 1.25
+  alterparam level=$lev
+  reset
+  alter @v.xbuf.vloop[acmag]=1
+  ac dec 40 100 1g
+  let loop = -v(vout)/v(xbuf.fb)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata buffer_loop_{$lev}.txt loop_re loop_im
+end
+.endc
+
+.end

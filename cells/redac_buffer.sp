@@ -1,0 +1,30 @@
+* Output buffer
+.subckt redac_buffer IN OUT IBIAS AVDD VSS
+
+* bias reference
+XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=4u l=2u
+XMT S IBIAS AVDD AVDD sg13_hv_pmos w=4u l=2u            ; 5 uA tail
+
+* input stage
+XM1 X1 FB S S sg13_hv_pmos w=16u l=2u
+XM2 X IN S S sg13_hv_pmos w=16u l=2u
+XM3 X1 X1 VSS VSS sg13_hv_nmos w=8u l=4u
+XM4 X X1 VSS VSS sg13_hv_nmos w=8u l=4u
+
+* output stage, 25 uA
+XM5 OUT X VSS VSS sg13_hv_nmos w=100u l=2.5u ng=4    ; low Vdsat keeps the gain at 0.25 V out
+XM6 OUT IBIAS AVDD AVDD sg13_hv_pmos w=20u l=2u         ; five times XMB
+
+* Miller compensation
+* XCC is large enough that the tail, not XM6, limits the slew rate. X then stays in its
+* linear range while VOUT rises, and the step does not overshoot.
+XCC Z X cap_cmim w=23u l=23u                            ; 0.79 pF
+XRZ OUT Z VSS rppd w=0.5u l=40u                         ; about 20 kOhm
+
+* feedback probe
+VLOOP OUT FB dc 0                                       ; zero volts, the loop bench injects here
+
+* estimated wire loads
+CWX X VSS 3f
+CWO OUT VSS 5f
+.ends redac_buffer

@@ -1,0 +1,165 @@
+"""Whole-macro transient runs: deck, stimulus and readings."""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PERIOD = 100e-9
+FRAME = 20 * PERIOD
+FIRST_EDGE = 50e-9
+RELEASE = 120e-9
+START = 150e-9
+EDGE = 0.5e-9
+VREFL = 0.25
+VREFH = 1.25
+
+# KLU and trapezoidal steps ran the whole macro 1.5 times faster than Sparse and Gear, to within 0.02 mV on FOL
+OPTIONS = "method=trap reltol=1e-4 rshunt=1e12 klu"
+
+
+def frame_start(index):
+    """Time of the rising clock edge that starts frame index (frame 0 begins at the first edge after reset)."""
+    return START + index * FRAME
+
+
+@dataclass
+class Frame:
+    """What the logic's pins hold when a frame starts."""
+
+    code: int = 0
+    calibrate: int = 0
+    chop: int = 0
+    order: int = 0
+
+
+@dataclass
+class Environment:
+    """The corner as signoff hands it to a command."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    avdd: float
+    dvdd: float
+    corner: str = "typical"
+    extra: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_DVDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
+        except KeyError as missing:
+            raise SystemExit(f"error: {missing} is not set; this command runs under signoff") from None
+
+
+def pwl(name, node, changes, level, stop):
+    """A PWL source with real edges, from a list of (time, 0 or 1) changes, starting low."""
+    value = changes[0][1] if changes and changes[0][0] <= 0 else 0
+    points = [(0.0, value * level)]
+    for time, bit in changes:
+        if bit != value:
+            points += [(time, value * level), (time + EDGE, bit * level)]
+            value = bit
+    points.append((stop, value * level))
+    text = " ".join(f"{time:.4g} {volts:.4g}" for time, volts in points)
+    return f"V{name} {node}_S 0 pwl({text})\nR{name} {node}_S {node} 1k\n"
+
+
+def stimulus(frames, word, dvdd, stop):
+    """Sources for the logic pins: each frame's values are set 500 ns before the edge that samples them."""
+    lines = [f"VCLK CLK_S 0 pulse(0 {dvdd} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})\n",
+             "RCLK CLK_S CLK 100\n",
+             pwl("RST_N", "RST_N", [(RELEASE, 1)], dvdd, stop)]
+    setup = 5 * PERIOD
+
+    def changes(value_of):
+        return [(max(0.0, frame_start(index) - setup), value_of(frame)) for index, frame in enumerate(frames)]
+
+    for bit in range(10):
+        lines.append(pwl(f"CODE{bit}", f"CODE{bit}", changes(lambda frame: frame.code >> bit & 1), dvdd, stop))
+    for bit in range(9):
+        lines.append(pwl(f"TRIM{bit}", f"TRIM{bit}", [(0.0, word >> bit & 1)], dvdd, stop))
+    for pin in ("calibrate", "chop", "order"):
+        lines.append(pwl(pin.upper(), pin.upper(), changes(lambda frame: getattr(frame, pin)), dvdd, stop))
+    return "".join(lines)
+
+
+def deck(environment, frames, word, stop, saves, extra=""):
+    """The whole macro with its logic in Icarus, run for stop seconds, writing the saved nodes to top.txt."""
+    logic = environment.folder / "redac_logic.vvp"
+    compiled = ROOT / "build" / "rtl" / "redac_logic.vvp"
+    if not compiled.is_file():
+        raise SystemExit(f"error: {compiled} is missing; run make first")
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(compiled)
+    pins = " ".join(["AVDD DVDD 0 VREFH VREFL VOUT CLK RST_N", *(f"CODE{bit}" for bit in range(9, -1, -1)),
+                     *(f"TRIM{bit}" for bit in range(8, -1, -1)), "CALIBRATE CHOP ORDER DECISION DONE READY"])
+    return "\n".join([
+        "* whole macro",
+        f".include {environment.header}",
+        f".include {environment.netlist}",
+        f".include {STDCELLS}",
+        f".include {ROOT / 'cells' / 'redac_core.sp'}",
+        f".include {ROOT / 'cells' / 'redac_top.sp'}",
+        '.model redac_logic_cosim d_cosim simulation="ivlng" sim_args=["./redac_logic.vvp"]',
+        f"VAVDD AVDD_S 0 {environment.avdd}",
+        "RAVDD AVDD_S AVDD 0.5",
+        f"VDVDD DVDD_S 0 {environment.dvdd}",
+        "RDVDD DVDD_S DVDD 0.5",
+        f"VVREFH VREFH_S 0 {VREFH}",
+        "RVREFH VREFH_S VREFH 50",
+        f"VVREFL VREFL_S 0 {VREFL}",
+        "RVREFL VREFL_S VREFL 50",
+        "XCL VOUT 0 cap_cmim w=36.5u l=36.5u",
+        stimulus(frames, word, environment.dvdd, stop),
+        f"XTOP {pins} redac_top",
+        extra,
+        ".control",
+        "set num_threads=1",
+        f"option {OPTIONS}",
+        f"tran 0.2n {stop:.6g} 0 1n",
+        f"wrdata top.txt {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ])
+
+
+def run(environment, text, name="top"):
+    """Run ngspice on a deck in the run folder and return the columns of top.txt by name."""
+    path = environment.folder / f"{name}.sp"
+    path.write_text(text)
+    log = environment.folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=environment.folder, stdout=output,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise SystemExit(f"error: ngspice failed on {path}; see {log}")
+    return log, environment.folder / "top.txt"
+
+
+def columns(path, names):
+    """wrdata writes a time column before each vector."""
+    if not Path(path).is_file():
+        raise SystemExit(f"error: {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"error: {path} is garbled: {error}") from None
+    if data.shape[1] != 2 * len(names) or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"error: {path} has {data.shape[1]} columns and {len(data)} rows, not {2 * len(names)} columns")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def sample(time, wave, at):
+    """The wave at a time within the run."""
+    if not time[0] <= at <= time[-1]:
+        raise SystemExit(f"error: {at:.4g} s lies outside the run, which ends at {time[-1]:.4g} s")
+    return float(np.interp(at, time, wave))
