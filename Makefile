@@ -16,7 +16,8 @@ build/rtl/redac_logic.vvp: rtl/redac_logic.sv
 
 # run the whole macro at typical and print the codes that it converted
 convert: rtl
-	signoff sim signoff/redac.toml trim --corner typical
+	signoff sim signoff/redac.toml trim --corner typical --samples 0
+	@grep -h "^fol\|^vout\|^pair" build/signoff/redac.sim.trim/spec/trim/typical/command.log
 
 pytest:
 	$(PYTHON) -m pytest tests -q

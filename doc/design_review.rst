@@ -78,18 +78,18 @@ Second reading
    * - 10
      - The resistor's distributed capacitance to substrate delays each digit at RCN by about R Cp / 6, close to 1 ns, while the end switch opens on the grid, so only the last digit is cut short (DNL over 3 LSB after trim).
      - serious
-     - The resistor is simulated in sections with its own substrate capacitance. See the end-switch timing in ``redac_driver``.
-     - Bench ``end_charge`` prints the last digit's timing error (project row ``last_digit``).
+     - The rppd string is simulated in 16 sections, each with its own substrate capacitance. The sections nearer DRV sit in a well tied to DRV, so their substrate current advances the response by as much as the rest of the string delays it, which tracks the sheet resistance by construction. The schematic's error fell from 854 ps to 3 to 13 ps at the three corners.
+     - Bench ``end_charge`` prints ``last_digit_ps`` (project row ``last_digit``, at most 50 ps).
    * - 11
      - INL and DNL rows can pass on a model that leaves out most of the error budget.
      - serious
-     - The model takes high and low Ron, edge and end-switch timing, RCN charge by last digit and nonlinear capacitance from the transistor core at each point.
-     - Pending with the model bench.
+     - The model must take high and low Ron, edge and end-switch timing, RCN charge by last digit and nonlinear capacitance from the transistor core at each point, and the blocks must be budgeted to under 3 LSB in all.
+     - Pending with the model bench. The rc and end_charge benches already print the Ron, last-digit and end-charge figures that the model needs.
    * - 12
      - A bias that never starts passes a start-up figure measured against its own final value.
      - serious
-     - The start-up bench measures against the intended current of the corner, from an operating point in the live state, and fails when a ramp ends outside the band.
-     - Bench ``startup`` and the tests of ``redac.startup``.
+     - The start-up bench measures against the intended current of the corner, from an operating point in the live state, and fails when a ramp ends outside the band. A third run starts the core in its dead state at full AVDD, since the ramps alone kick the core out of it whether the start-up works or not.
+     - Bench ``startup`` (row ``bias_startup``) and the tests of ``redac.startup``.
    * - 13
      - The hold opens 250 ns after the step while the buffer may still slew, and the buffer's input device then takes charge from the floating hold capacitor.
      - serious

@@ -15,6 +15,7 @@ FIRST_EDGE = 50e-9
 RELEASE = 120e-9
 START = 150e-9
 EDGE = 0.5e-9
+RAMP = 100e-9
 VREFL = 0.25
 VREFH = 1.25
 
@@ -68,7 +69,7 @@ def pwl(name, node, changes, level, stop):
             points += [(time, value * level), (time + EDGE, bit * level)]
             value = bit
     points.append((stop, value * level))
-    text = " ".join(f"{time:.4g} {volts:.4g}" for time, volts in points)
+    text = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
     return f"V{name} {node}_S 0 pwl({text})\nR{name} {node}_S {node} 1k\n"
 
 
@@ -91,6 +92,18 @@ def stimulus(frames, word, dvdd, stop):
     return "".join(lines)
 
 
+def supplies(environment):
+    """Supplies and references, ramped from zero in 100 ns.
+
+    The run starts from zero (uic) rather than from an operating point, because at slow_cold the latches
+    of the driver, the comparator and the level shifters leave none. Frame 0 is spent on the start-up.
+    """
+    return [f"VAVDD AVDD_S 0 pwl(0 0 {RAMP:.4g} {environment.avdd})", "RAVDD AVDD_S AVDD 0.5",
+            f"VDVDD DVDD_S 0 pwl(0 0 {RAMP:.4g} {environment.dvdd})", "RDVDD DVDD_S DVDD 0.5",
+            f"VVREFH VREFH_S 0 pwl(0 0 {RAMP:.4g} {VREFH})", "RVREFH VREFH_S VREFH 50",
+            f"VVREFL VREFL_S 0 pwl(0 0 {RAMP:.4g} {VREFL})", "RVREFL VREFL_S VREFL 50"]
+
+
 def deck(environment, frames, word, stop, saves, extra=""):
     """The whole macro with its logic in Icarus, run for stop seconds, writing the saved nodes to top.txt."""
     logic = environment.folder / "redac_logic.vvp"
@@ -109,14 +122,7 @@ def deck(environment, frames, word, stop, saves, extra=""):
         f".include {ROOT / 'cells' / 'redac_core.sp'}",
         f".include {ROOT / 'cells' / 'redac_top.sp'}",
         '.model redac_logic_cosim d_cosim simulation="ivlng" sim_args=["./redac_logic.vvp"]',
-        f"VAVDD AVDD_S 0 {environment.avdd}",
-        "RAVDD AVDD_S AVDD 0.5",
-        f"VDVDD DVDD_S 0 {environment.dvdd}",
-        "RDVDD DVDD_S DVDD 0.5",
-        f"VVREFH VREFH_S 0 {VREFH}",
-        "RVREFH VREFH_S VREFH 50",
-        f"VVREFL VREFL_S 0 {VREFL}",
-        "RVREFL VREFL_S VREFL 50",
+        *supplies(environment),
         "XCL VOUT 0 cap_cmim w=36.5u l=36.5u",
         stimulus(frames, word, environment.dvdd, stop),
         f"XTOP {pins} redac_top",
@@ -124,7 +130,7 @@ def deck(environment, frames, word, stop, saves, extra=""):
         ".control",
         "set num_threads=1",
         f"option {OPTIONS}",
-        f"tran 0.2n {stop:.6g} 0 1n",
+        f"tran 0.2n {stop:.6g} 0 1n uic",
         f"wrdata top.txt {' '.join(saves)}",
         ".endc",
         ".end",

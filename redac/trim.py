@@ -15,41 +15,39 @@ READ_VOUT = 10.5 * PERIOD
 
 
 def tau_deck(environment):
-    """The core alone, its driver held high from a reset, so that RCN relaxes with tau."""
+    """The core alone, its driver held high after a reset, so that RCN relaxes with tau."""
     avdd = environment.avdd
     edge = top.EDGE
-    start = 200e-9
+    start = 1000e-9
+    switch = start - PERIOD / 2
     return "\n".join([
         "* core step for tau",
         f".include {environment.header}",
         f".include {environment.netlist}",
         f".include {top.ROOT / 'cells' / 'redac_core.sp'}",
-        f"VAVDD AVDD 0 {avdd}",
-        f"VVREFH VREFH_S 0 {top.VREFH}",
-        "RVREFH VREFH_S VREFH 50",
-        f"VVREFL VREFL_S 0 {top.VREFL}",
-        "RVREFL VREFL_S VREFL 50",
+        *top.supplies(environment),
         f"VCK CK_S 0 pulse(0 {avdd} {PERIOD:.4g} {edge} {edge} {PERIOD / 2 - edge:.4g} {PERIOD:.4g})",
         "RCK CK_S CK 1k",
-        f"VEN EN_S 0 {avdd}",
+        f"VEN EN_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
         "REN EN_S EN 1k",
-        f"VD D_S 0 pwl(0 0 {start - PERIOD / 2:.4g} 0 {start - PERIOD / 2 + edge:.4g} {avdd})",
+        f"VD D_S 0 pwl(0 0 {switch:.9g} 0 {switch + edge:.9g} {avdd})",
         "RD D_S D 1k",
-        f"VCONNECT CONNECT_S 0 pwl(0 0 {start - PERIOD / 2:.4g} 0 {start - PERIOD / 2 + edge:.4g} {avdd})",
+        f"VCONNECT CONNECT_S 0 pwl(0 0 {switch:.9g} 0 {switch + edge:.9g} {avdd})",
         "RCONNECT CONNECT_S CONNECT 1k",
-        f"VRST RST_S 0 pwl(0 {avdd} {start - PERIOD / 2:.4g} {avdd} {start - PERIOD / 2 + edge:.4g} 0)",
+        f"VRST RST_S 0 pwl(0 0 {top.RAMP:.4g} {avdd} {switch:.9g} {avdd} {switch + edge:.9g} 0)",
         "RRST RST_S RST 1k",
-        "VLOW LOW 0 0",
+        "RLOW LOW 0 1k",
         "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
         "XPBUF IB_BUF IB_BUF AVDD AVDD sg13_hv_pmos w=4u l=2u",
         "XCORE EN D CONNECT CK RST LOW LOW LOW VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
         "XFOL RCN FOL IB_FOL AVDD 0 redac_follower",
-        f"XHOLD FOL HLD HIGH AVDD 0 redac_hold",
-        f"VHIGH HIGH 0 {avdd}",
+        f"VHOLD HOLD_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
+        "RHOLD HOLD_S HOLD 1k",
+        "XHOLD FOL HLD HOLD AVDD 0 redac_hold",
         ".control",
         "set num_threads=1",
         f"option {top.OPTIONS}",
-        f"tran 0.5n {start + 8 * 193e-9:.4g} 0 2n",
+        f"tran 0.5n {start + 8 * 193e-9:.4g} 0 2n uic",
         "wrdata tau.txt v(RCN)",
         ".endc",
         ".end",
