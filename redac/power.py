@@ -30,12 +30,13 @@ def main():
     environment = top.Environment.from_signoff()
     frames = [Frame(0)] + [Frame(code) for code in CODES]
     stop = frame_start(len(frames))
-    saves = ["-i(VAVDD)", "-i(VDVDD)"]
+    saves = ["i(VAVDD)", "i(VDVDD)"]
     log, data = top.run(environment, top.deck(environment, frames, WORD, stop, saves))
     time, waves = top.columns(data, ["iavdd", "idvdd"])
     start, end = frame_start(2), frame_start(len(frames))
-    analog = average_power(time, waves["iavdd"], environment.avdd, start, end)
-    digital = average_power(time, waves["idvdd"], environment.dvdd, start, end)
+    # a source's branch current flows into its positive node, so the supply delivers its negative
+    analog = average_power(time, -waves["iavdd"], environment.avdd, start, end)
+    digital = average_power(time, -waves["idvdd"], environment.dvdd, start, end)
     print(f"avdd_uw = {analog:.2f}")
     print(f"dvdd_buffers_uw = {digital:.2f}")
     print(f"logic_estimate_uw = {LOGIC_ESTIMATE_UW:.1f}")
