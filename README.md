@@ -22,7 +22,28 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff/redac.toml`, simulated on the schematics (no block is drawn yet). The whole-macro and block figures come from `signoff run` at commit 517a954, the power figure from `signoff sim signoff/redac.toml power --corner typical` at commit f71d389, whose only change to the benches is the power bench's reading of the supply currents. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
+
+| row | limit | worst | bench | status |
+|---|---|---|---|---|
+| function_typical: code error against the endpoint line, whole macro | at most 2 LSB | 0.42 LSB (typical) | trim | met |
+| function: the same at every corner | at most 3 LSB | 0.93 LSB (fast_hot) | trim | met |
+| function_decisions: pair 8 LSB apart, both CHOP states | 0 errors | 0 | trim | met |
+| va_vb: \|V_A - V_B\|, 8 mismatch samples a corner | at most 0.98 mV | 1.68 mV (fast_hot, sample 1) | trim | open: the word is not yet the search's |
+| buffer_settling | at most 1000 ns | 197 ns (slow_cold) | settle | met |
+| follower_stability: phase margin | at least 60 degrees | 65.6 degrees (fast_hot) | follower_loop | met |
+| buffer_stability: phase margin | at least 60 degrees | 73.5 degrees (fast_hot) | buffer_loop | met |
+| bias_startup | at most 10 us | 0.21 us | startup | met |
+| power, typical, comparator idle | at most 450 uW | 315.7 uW (254.9 AVDD, 0.8 DVDD buffers, 60 logic estimate) | power | met, with the logic estimated |
+| tau_drift, RC with driver, -40 to 105 C | at most 0.8% | 0.46% (fast_hot, 3.0 V) on the schematic | rc | open: judged on the extracted core, not drawn yet |
+| end_charge (project) | at most 0.3 mV | 0.028 mV (fast_hot) | end_charge | met |
+| last_digit (project) | at most 50 ps | 13 ps (fast_hot) | end_charge | met |
+| comparator_decision (project) | at most 30 ns | 1.10 ns (slow_cold) | comparator | met |
+| comparator_kickback (project) | at most 0.1 mV | 0.017 mV (fast_hot) | comparator | met |
+| comparator_overdrive (project) | 0 errors | 0 | comparator | met |
+| level_delay (project) | at most 20 ns | 1.03 ns (slow_cold) | levels | met |
+
+The measured tau is 193.0, 234.3 and 157.3 ns at typical, slow_cold and fast_hot, which the trim bench turns into the words 261, 417 and 80. INL, DNL and SNDR come from the real-number model, and the logic's own bench and flow, which are not built yet; `signoff/pending` lists them. One trim run takes 10 to 11 minutes of one core, so a whole `signoff run` took 45 minutes on 8 cores.
 
 ## Sign-off
 
