@@ -17,8 +17,9 @@ Vhold holdsrc 0 0
 Rhold holdsrc hold 1k
 Xhold fol hld hold avdd 0 redac_hold
 
-* buffer, with a probe source in its feedback path
-Xbuf hld vout ibbuf avdd 0 redac_buffer
+* buffer, with the probe source in its feedback wire
+Xbuf hld vout fb ibbuf avdd 0 redac_buffer
+Vloop vout fb dc 0
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 
 .control
@@ -30,9 +31,9 @@ option numdgt=8
 foreach lev 0.25 0.75 1.25
   alterparam level=$lev
   reset
-  alter @v.xbuf.vloop[acmag]=1
+  alter @vloop[acmag]=1
   ac dec 40 100 1g
-  let loop = -v(vout)/v(xbuf.fb)
+  let loop = -v(vout)/v(fb)
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata buffer_loop_{$lev}.txt loop_re loop_im

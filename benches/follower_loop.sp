@@ -11,14 +11,15 @@ Vlevel level 0 {level}
 XRS level rcn 0 rppd w=0.5u l=185u b=1
 XCS rcn 0 cap_cmim w=26u l=26u
 
-* follower, with a probe source in its feedback path
-Xfol rcn fol ibfol avdd 0 redac_follower
+* follower, with the probe source in its feedback wire
+Xfol rcn fol fb ibfol avdd 0 redac_follower
+Vloop fol fb dc 0
 
 * hold tracking, buffer behind it into 2 pF
 Vhold holdsrc 0 0
 Rhold holdsrc hold 1k
 Xhold fol hld hold avdd 0 redac_hold
-Xbuf hld vout ibbuf avdd 0 redac_buffer
+Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 
 * comparator on FOL, preamplifier on
@@ -39,9 +40,9 @@ option numdgt=8
 foreach lev 0.25 0.75 1.25
   alterparam level=$lev
   reset
-  alter @v.xfol.vloop[acmag]=1
+  alter @vloop[acmag]=1
   ac dec 40 100 1g
-  let loop = -v(fol)/v(xfol.fb)
+  let loop = -v(fol)/v(fb)
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata follower_loop_{$lev}.txt loop_re loop_im

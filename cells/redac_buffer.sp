@@ -1,5 +1,5 @@
 * Output buffer
-.subckt redac_buffer IN OUT IBIAS AVDD VSS
+.subckt redac_buffer IN OUT FB IBIAS AVDD VSS
 
 * bias reference
 XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=4u l=2u
@@ -20,9 +20,6 @@ XM6 OUT IBIAS AVDD AVDD sg13_hv_pmos w=20u l=2u         ; five times XMB
 * linear range while VOUT rises, and the step does not overshoot.
 XCC Z X cap_cmim w=23u l=23u                            ; 0.79 pF
 XRZ OUT Z VSS rppd w=0.5u l=40u                         ; about 20 kOhm
-
-* feedback probe
-VLOOP OUT FB dc 0                                       ; zero volts, the loop bench injects here
 
 * estimated wire loads
 CWX X VSS 3f

@@ -1,5 +1,5 @@
 * RCN follower
-.subckt redac_follower IN OUT IBIAS AVDD VSS
+.subckt redac_follower IN OUT FB IBIAS AVDD VSS
 
 * bias reference and branches
 XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=4u l=2u        ; 5 uA
@@ -42,9 +42,6 @@ XM5 OUT Y VSS VSS sg13_hv_nmos w=8u l=1u
 * Miller compensation
 XCC Z X cap_cmim w=21u l=21u                            ; 0.66 pF
 XRZ OUT Z VSS rppd w=0.5u l=50u                         ; about 26 kOhm, left-half-plane zero near crossover
-
-* feedback probe
-VLOOP OUT FB dc 0                                       ; zero volts, the loop bench injects here
 
 * estimated wire loads
 CWX X VSS 3f

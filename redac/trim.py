@@ -40,7 +40,7 @@ def tau_deck(environment):
         "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
         "XPBUF IB_BUF IB_BUF AVDD AVDD sg13_hv_pmos w=4u l=2u",
         "XCORE EN D CONNECT CK RST LOW LOW LOW VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
-        "XFOL RCN FOL IB_FOL AVDD 0 redac_follower",
+        "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
         f"VHOLD HOLD_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
         "RHOLD HOLD_S HOLD 1k",
         "XHOLD FOL HLD HOLD AVDD 0 redac_hold",

@@ -149,7 +149,9 @@ module redac_logic (
             connect <= count < 5'd16;
             strobe <= frame_end && compare_frame;
 
-            if (count == 5'd16)
+            // Tracking starts half a clock after the end switch opens, so the hold capacitor
+            // never loads FOL while the last digit still charges RCN.
+            if (count == 5'd17)
                 hold <= !output_frame;
             else if (frame_end)
                 hold <= 1'b1;
