@@ -41,10 +41,10 @@ VRST rst_src 0 pwl(0n {vdd} 402n {vdd} 402.5n 0 2302n 0 2302.5n {vdd} 2402n {vdd
 + 8302n 0 8302.5n {vdd} 8402n {vdd} 8402.5n 0 10302n 0 10302.5n {vdd} 10402n {vdd}
 + 10402.5n 0)
 RRST rst_src rst 1k
-VHOLD hold_src 0 pwl(0n 0 2250n 0 2250.5n {vdd} 3950n {vdd} 3950.5n 0 4250n 0 4250.5n {vdd}
-+ 5950n {vdd} 5950.5n 0 6250n 0 6250.5n {vdd} 7950n {vdd} 7950.5n 0 8250n 0
-+ 8250.5n {vdd} 9950n {vdd} 9950.5n 0 10250n 0 10250.5n {vdd} 11950n {vdd}
-+ 11950.5n 0 12250n 0 12250.5n {vdd})
+VHOLD hold_src 0 pwl(0n 0 2250n 0 2250.5n {vdd} 4050n {vdd} 4050.5n 0 4250n 0 4250.5n {vdd}
++ 6050n {vdd} 6050.5n 0 6250n 0 6250.5n {vdd} 8050n {vdd} 8050.5n 0 8250n 0
++ 8250.5n {vdd} 10050n {vdd} 10050.5n 0 10250n 0 10250.5n {vdd} 12050n {vdd}
++ 12050.5n 0 12250n 0 12250.5n {vdd})
 RHOLD hold_src hold 1k
 RCHOP chop 0 1k
 RSTROBE strobe 0 1k

@@ -105,40 +105,40 @@ XHNRP1 hi_x en_qb AVDD AVDD sg13_hv_pmos w=4u l=0.45u         ; series pull-up, 
 XHNRP2 hi_a dh_qb hi_x AVDD sg13_hv_pmos w=4u l=0.45u
 XHNRN1 hi_a en_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XHNRN2 hi_a dh_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
-XHI1N hi_b hi_a VSS VSS sg13_hv_nmos w=2u l=0.45u
-XHI1P hi_b hi_a AVDD AVDD sg13_hv_pmos w=5u l=0.45u
-XHI2N gate_hi hi_b VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2     ; fast edges into the 20 um switch
-XHI2P gate_hi hi_b AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
+XHI1N hi_b hi_a VSS VSS sg13_hv_nmos w=4u l=0.45u
+XHI1P hi_b hi_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
+XHI2N gate_hi hi_b VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4    ; fast edges into the 80 um switch
+XHI2P gate_hi hi_b AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=8
 
 * low-side gate, EN and not D
 XLNRP1 lo_x en_qb AVDD AVDD sg13_hv_pmos w=4u l=0.45u
 XLNRP2 lo_a dl_qb lo_x AVDD sg13_hv_pmos w=4u l=0.45u
 XLNRN1 lo_a en_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLNRN2 lo_a dl_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
-XLO1N lo_b lo_a VSS VSS sg13_hv_nmos w=2u l=0.45u
-XLO1P lo_b lo_a AVDD AVDD sg13_hv_pmos w=5u l=0.45u
-XLO2N gate_lo lo_b VSS VSS sg13_hv_nmos w=2u l=0.45u          ; smaller, for the 12 um switch
-XLO2P gate_lo lo_b AVDD AVDD sg13_hv_pmos w=5u l=0.45u
+XLO1N lo_b lo_a VSS VSS sg13_hv_nmos w=4u l=0.45u
+XLO1P lo_b lo_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
+XLO2N gate_lo lo_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2     ; smaller, for the 48 um switch
+XLO2P gate_lo lo_b AVDD AVDD sg13_hv_pmos w=20u l=0.45u ng=4
 
 * end switch drive, the same gate and stage count as the reference switches
 XENRP1 end_x cn_qb AVDD AVDD sg13_hv_pmos w=4u l=0.45u
 XENRP2 end_a VSS end_x AVDD sg13_hv_pmos w=4u l=0.45u
 XENRN1 end_a cn_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XENRN2 end_a VSS VSS VSS sg13_hv_nmos w=1u l=0.45u
-XEN1N end_b end_a VSS VSS sg13_hv_nmos w=2u l=0.45u
-XEN1P end_b end_a AVDD AVDD sg13_hv_pmos w=5u l=0.45u
-XEN2N END end_b VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2        ; the same stage as gate_hi, so END keeps its timing
-XEN2P END end_b AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
+XEN1N end_b end_a VSS VSS sg13_hv_nmos w=4u l=0.45u
+XEN1P end_b end_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
+XEN2N END end_b VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4       ; the same stage as gate_hi, so END keeps its timing
+XEN2P END end_b AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=8
 
 * reference switches
-XSWH VREFH gate_hi DRV VSS sg13_hv_nmos w=20u l=0.45u ng=4      ; wider than the low side, less Vgs at VREFH
-XSWL VREFL gate_lo DRV VSS sg13_hv_nmos w=12u l=0.45u ng=2      ; close to the high side at 3.3 V
+XSWH VREFH gate_hi DRV VSS sg13_hv_nmos w=80u l=0.45u ng=16     ; wider than the low side, less Vgs at VREFH
+XSWL VREFL gate_lo DRV VSS sg13_hv_nmos w=48u l=0.45u ng=8      ; close to the high side at 3.3 V
 
 * estimated wire loads
-CW1 DRV VSS 10f
-CW2 END VSS 5f
-CW3 gate_hi VSS 2f
-CW4 gate_lo VSS 2f
+CW1 DRV VSS 20f
+CW2 END VSS 10f
+CW3 gate_hi VSS 5f
+CW4 gate_lo VSS 5f
 CW5 ckb VSS 2f
 CW6 ckp VSS 3f
 .ends redac_driver
