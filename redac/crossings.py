@@ -20,6 +20,7 @@ CROSSINGS = {
 BENCHES = {
     "rc": "driver and RC network",
     "end_charge": "driver and RC network",
+    "rcn_cap": "RC network",
     "comparator": "comparator",
     "follower_loop": "follower",
     "follower_settle": "follower and hold",
@@ -29,6 +30,10 @@ BENCHES = {
     "levels": "level shifters",
 }
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<rest>.*) at (?P<corner>\S+)$")
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>( \w+=\S+)*): (?P<figures>.*)$")
+
+# figures of rows that the configuration judges on another cell (tau_drift on the drawn core)
+FIGURE_LIMITS = {"tau_drift_pct": 0.8}
 
 
 def run(bench, crossing):
@@ -38,8 +43,16 @@ def run(bench, crossing):
     rows = []
     for line in done.stdout.splitlines():
         match = ROW.match(line.strip())
-        if match:
+        if match and match["status"] != "not measured":
             rows.append((match["row"], match["value"], match["rest"].split("(")[-1].rstrip(")"), match["status"]))
+        figures = FIGURES.match(line.strip())
+        if figures and figures["bench"] == bench:
+            for item in figures["figures"].split(", "):
+                name, _, value = item.partition("=")
+                if name in FIGURE_LIMITS:
+                    limit = FIGURE_LIMITS[name]
+                    status = "met on the schematic" if float(value) <= limit else "missed on the schematic"
+                    rows.append((f"{name}{figures['at']}", value, f"at most {limit:g}", status))
     if not rows:
         last = (done.stdout + done.stderr).strip().splitlines()
         rows.append(("(none)", "", "", "failed: " + (last[-1] if last else f"exit {done.returncode}")))
