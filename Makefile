@@ -16,8 +16,8 @@ build/rtl/redac_logic.vvp: rtl/redac_logic.sv
 
 # run the whole macro at typical and print the codes that it converted
 convert: rtl
-	signoff sim signoff/redac.toml trim --corner typical --samples 0
-	@grep -h "^fol\|^vout\|^pair" build/signoff/redac.sim.trim/spec/trim/typical/command.log
+	signoff sim signoff/redac.toml convert --corner typical
+	@grep -h "^word =\|^fol:\|^vout:\|^pair\|^code_error_lsb\|^decision_errors" build/signoff/redac.sim.convert/spec/convert/typical/command.log
 
 pytest:
 	$(PYTHON) -m pytest tests -q

@@ -43,6 +43,7 @@ def main():
     print("note: the logic's own power is an estimate (the plan's budget) until the flow's power analysis exists; "
           "the DVDD figure is the simulated current of the kit buffers and level shifters on DVDD")
     print(f"total_uw = {analog + digital + LOGIC_ESTIMATE_UW:.2f}")
+    print(f"cpu_s = {top.cpu_seconds():.1f}")
     return 0
 
 

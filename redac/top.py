@@ -1,6 +1,8 @@
 """Whole-macro transient runs: deck, stimulus and readings."""
 
 import os
+import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +23,12 @@ VREFH = 1.25
 
 # KLU and trapezoidal steps ran the whole macro 1.5 times faster than Sparse and Gear, to within 0.02 mV on FOL
 OPTIONS = "method=trap reltol=1e-4 rshunt=1e12 klu"
+
+# The bridges and d_cosim make ngspice force trtol to 1 for the whole circuit, and only this
+# control variable lifts it. The read-outs were checked against trtol 1 on the same deck.
+XTRTOL = 7
+READ_FOL = 19.4 * PERIOD
+READ_VOUT = 10.5 * PERIOD
 
 
 def frame_start(index):
@@ -104,7 +112,7 @@ def supplies(environment):
             f"VVREFL VREFL_S 0 pwl(0 0 {RAMP:.4g} {VREFL})", "RVREFL VREFL_S VREFL 50"]
 
 
-def deck(environment, frames, word, stop, saves, extra=""):
+def deck(environment, frames, word, stop, saves, extra="", xtrtol=XTRTOL):
     """The whole macro with its logic in Icarus, run for stop seconds, writing the saved nodes to top.txt."""
     logic = environment.folder / "redac_logic.vvp"
     compiled = ROOT / "build" / "rtl" / "redac_logic.vvp"
@@ -129,6 +137,7 @@ def deck(environment, frames, word, stop, saves, extra=""):
         extra,
         ".control",
         "set num_threads=1",
+        *([f"set xtrtol={xtrtol}"] if xtrtol else []),
         f"option {OPTIONS}",
         f"tran 0.2n {stop:.6g} 0 1n uic",
         f"wrdata top.txt {' '.join(saves)}",
@@ -138,17 +147,46 @@ def deck(environment, frames, word, stop, saves, extra=""):
 
 
 def run(environment, text, name="top"):
-    """Run ngspice on a deck in the run folder and return the columns of top.txt by name."""
+    """Run ngspice on a deck in the run folder, print its CPU time and return its log and top.txt.
+
+    A deck that stops with a time step too small under a raised xtrtol is run once more at trtol 1,
+    because the looser step control alone can stall a latch that resolves during the supply ramp.
+    """
+    failed = simulate(environment, text, name)
+    loose = re.compile(r"^set xtrtol=\d+\n", re.MULTILINE)
+    if failed and "Timestep too small" in failed and loose.search(text):
+        print(f"note: ngspice stopped with a time step too small under xtrtol on {name}.sp; "
+              f"repeating it at trtol 1 as {name}_trtol1.sp", flush=True)
+        name = f"{name}_trtol1"
+        failed = simulate(environment, loose.sub("", text), name)
+    if failed:
+        raise SystemExit(f"error: ngspice failed on {environment.folder / name}.sp ({failed}); "
+                         f"see {environment.folder / name}.log")
+    return environment.folder / f"{name}.log", environment.folder / "top.txt"
+
+
+def simulate(environment, text, name):
+    """One ngspice run; returns why it failed, or an empty string."""
     path = environment.folder / f"{name}.sp"
     path.write_text(text)
     log = environment.folder / f"{name}.log"
+    print(f"running ngspice on {path.name}", flush=True)
+    before = cpu_seconds()
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=environment.folder, stdout=output,
                               stderr=subprocess.STDOUT, check=False)
+    print(f"{name}_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise SystemExit(f"error: ngspice failed on {path}; see {log}")
-    return log, environment.folder / "top.txt"
+    for sign in ("Timestep too small", "simulation(s) aborted"):
+        if sign in text:
+            return sign
+    return f"exit code {done.returncode}" if done.returncode else ""
+
+
+def cpu_seconds():
+    """User and system time of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def columns(path, names):
@@ -162,6 +200,13 @@ def columns(path, names):
     if data.shape[1] != 2 * len(names) or len(data) < 10 or not np.all(np.isfinite(data)):
         raise SystemExit(f"error: {path} has {data.shape[1]} columns and {len(data)} rows, not {2 * len(names)} columns")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def readings(time, waves):
+    """Converted levels by the frame that drove them: FOL at the end of that frame, VOUT 1.05 us after its hold opened."""
+    fol = lambda frame: sample(time, waves["fol"], frame_start(frame) + READ_FOL)
+    vout = lambda frame: sample(time, waves["vout"], frame_start(frame + 1) + READ_VOUT)
+    return fol, vout
 
 
 def sample(time, wave, at):

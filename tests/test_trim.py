@@ -1,56 +1,54 @@
-"""Code error, tau-to-word and the power average."""
+"""Nominal header, tau-to-word, calibration read-out and the power average"""
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from redac import arith, power, top, trim
 
-LSB = 1.0 / 1023
+CASES = Path(__file__).parent / "cases" / "trim"
 
 
-def line(code, offset_lsb=0.0):
-    return 0.25 + (code + offset_lsb) * LSB
+def test_nominal_header_turns_mismatch_off():
+    print("checking that every mismatch section becomes the corner's plain one")
+    text = trim.nominal_header((CASES / "mismatch_header.spice").read_text())
+    assert text == (CASES / "nominal_header.spice").read_text()
+    assert "_mismatch" not in text and "mos_tt\n" in text and "res_typ\n" in text
 
 
-def test_code_error_known_answer():
-    print("checking a point 1.5 LSB above the endpoint line")
-    points = [(0, line(0)), (1023, line(1023)), (433, line(433, 1.5))]
-    assert trim.line_error(points) == pytest.approx(1.5, abs=1e-9)
+def test_nominal_header_keeps_a_plain_header():
+    text = (CASES / "nominal_header.spice").read_text()
+    assert trim.nominal_header(text) == text
 
 
-def test_code_error_below_the_line_counts_the_same():
-    points = [(0, line(0)), (1023, line(1023)), (300, line(300, -0.75))]
-    assert trim.line_error(points) == pytest.approx(0.75, abs=1e-9)
+def test_nominal_header_keeps_the_corner():
+    text = (CASES / "mismatch_header.spice").read_text().replace("mos_tt", "mos_ss").replace("res_typ", "res_wcs")
+    nominal = trim.nominal_header(text)
+    assert "mos_ss\n" in nominal and "res_wcs\n" in nominal and "mos_tt" not in nominal
 
 
-def test_code_error_uses_the_measured_step():
-    print("checking that the LSB comes from the endpoints, not from a nominal volt")
-    points = [(0, 0.25), (1023, 0.25 + 2.0), (512, 0.25 + 2.0 * 512 / 1023)]
-    assert trim.line_error(points) == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("first, second", [(0.7, 1.3), (1.3, 0.7)])
-def test_code_error_picks_the_worst_in_either_order(first, second):
-    points = [(0, line(0)), (1023, line(1023)), (200, line(200, first)), (208, line(208, -second))]
-    assert trim.line_error(points) == pytest.approx(max(first, second), abs=1e-9)
-
-
-def test_code_error_refuses_a_falling_line():
+@pytest.mark.parametrize("case", ["statistical_header.spice", "no_models_header.spice"])
+def test_nominal_header_refuses_what_it_cannot_turn_off(case):
     with pytest.raises(ValueError):
-        trim.line_error([(0, 1.25), (1023, 0.25), (500, 0.75)])
+        trim.nominal_header((CASES / case).read_text())
 
 
-@pytest.mark.parametrize("points", [
-    [(0, 0.25), (500, 0.75)],
-    [(1023, 1.25), (500, 0.75)],
-    [(0, 0.25), (1023, 1.25), (500, float("nan"))],
-    [(0, 0.25), (1023, 1.25), ("five", 0.7)],
-])
-def test_code_error_refuses_missing_or_garbled_readings(points):
-    with pytest.raises(ValueError):
-        trim.line_error(points)
+def test_calibration_cycle_schedule():
+    code, frames = trim.schedule(261)
+    assert code == arith.calibration_code(261)
+    assert [frame.code for frame in frames] == [0, code, code]
+    assert [frame.calibrate for frame in frames] == [0, 1, 0]
+    assert frames[1].order == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.7512, 0.7498), (0.7498, 0.7512)])
+def test_va_vb_reads_the_two_forms_in_either_order(first, second):
+    levels = {2: first, 3: second, 4: 0.9}
+    assert trim.va_vb(levels.get)[2] == pytest.approx(1.4, abs=1e-9)
+    assert trim.va_vb(levels.get)[:2] == (first, second)
 
 
 def test_word_from_tau_known_answers():
@@ -96,3 +94,45 @@ def test_average_power_refuses_a_window_outside_the_run():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(ValueError):
         power.average_power(time, np.ones_like(time), 3.3, 0.5e-6, 2e-6)
+
+
+def fake_ngspice(folder, stall_under_xtrtol, stall_always=False):
+    """An ngspice stand-in that stalls like the kit's models do at a raised xtrtol."""
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      f"if {'true' if stall_always else 'false'} || {{ {'true' if stall_under_xtrtol else 'false'} && grep -q '^set xtrtol=' \"$2\"; }}; then\n"
+                      "  echo 'doAnalyses: TRAN:  Timestep too small; time = 6.3796e-08'\n"
+                      "  echo 'tran simulation(s) aborted'\n"
+                      "else\n"
+                      "  echo 'No. of Data Rows : 1000'\n"
+                      "fi\n")
+    script.chmod(0o755)
+
+
+def environment(folder):
+    return top.Environment(folder / "header.spice", folder / "cells.spice", folder, 3.3, 1.2)
+
+
+def test_run_repeats_a_stalled_deck_at_trtol_1(tmp_path, monkeypatch, capsys):
+    print("checking that a stall under xtrtol is run again without it")
+    fake_ngspice(tmp_path, stall_under_xtrtol=True)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    log, _ = top.run(environment(tmp_path), "* deck\nset xtrtol=7\ntran 1n 1u\n")
+    assert log.name == "top_trtol1.log"
+    assert "xtrtol" not in (tmp_path / "top_trtol1.sp").read_text()
+    assert "repeating it at trtol 1" in capsys.readouterr().out
+
+
+def test_run_keeps_a_deck_that_runs(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, stall_under_xtrtol=False)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    log, _ = top.run(environment(tmp_path), "* deck\nset xtrtol=7\ntran 1n 1u\n")
+    assert log.name == "top.log" and not (tmp_path / "top_trtol1.sp").exists()
+
+
+@pytest.mark.parametrize("deck", ["* deck\nset xtrtol=7\ntran 1n 1u\n", "* deck\ntran 1n 1u\n"])
+def test_run_fails_when_trtol_1_stalls_too(tmp_path, monkeypatch, deck):
+    fake_ngspice(tmp_path, stall_under_xtrtol=True, stall_always=True)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(SystemExit):
+        top.run(environment(tmp_path), deck)
