@@ -31,13 +31,26 @@ Ven ensrc 0 {vdd}
 Ren ensrc cmpen 1k
 Xcmp hld fol chop strobe cmpen ibcmp cmpout avdd 0 redac_comparator
 
+* operating point
+* The DC solution does not converge at slow_cold from ngspice's own start, and ngspice then
+* takes a pseudo-transient operating point. These nodesets start Newton from the live state of
+* the bias, the two amplifiers and the comparator's latch (q high), so the loop is measured
+* at a converged operating point. The run log must show no gmin or source stepping failure.
+.nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
++ v(ibcmp)={vdd-1.1} v(fol)={level} v(fb)={level} v(hld)={level} v(vout)={level}
++ v(xfol.z)={level} v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85}
++ v(xfol.t)={0.8*level+0.04} v(xbuf.s)={level+0.85} v(xfol.x)={vdd-0.88} v(xfol.x1)={vdd-0.88}
++ v(xfol.y)=0.76 v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72
++ v(xbuf.x1)=0.8 v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.s1x)={vdd-0.8} v(xcmp.s2x)=0
++ v(xcmp.ltail)=1.3 v(xcmp.pa)=0.41 v(xcmp.pb)=0.41 v(xcmp.tail)={level+0.85}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
 * loop gain at three levels, injected in series with the feedback wire
-foreach lev 0.25 0.75 1.25
+foreach lev 0.2 0.75 1.3
   alterparam level=$lev
   reset
   alter @vloop[acmag]=1

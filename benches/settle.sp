@@ -14,13 +14,14 @@ Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 
 * frame controls at DVDD levels, frames of 2 us from 200 ns
 * Codes 0, 1023, 1023, 0, 0 and 0. All sixteen digits high stand in for code 1023,
-* because only the size of the step matters here. The hold also tracks during the ramp and
-* opens at 150 ns, so the two steps reach VOUT at hold openings 2 and 4.
+* because only the size of the step matters here. The hold tracks from the falling edge in
+* clock 17 to the falling edge in clock 19, and also during the ramp until 150 ns, so the two
+* steps reach VOUT at hold openings 2 and 4.
 Vck ck_src 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Ven en_src 0 pulse({dvdd} 0 1950n 0.5n 0.5n 199.5n 2u)
 Vconnect connect_src 0 pulse(0 {dvdd} 250n 0.5n 0.5n 1599.5n 2u)
 Vrst rst_src 0 pulse(0 {dvdd} 202n 0.5n 0.5n 99.5n 2u)
-Vhold hold_src 0 pulse(0 {dvdd} 150n 0.5n 0.5n 1699.5n 2u)
+Vhold hold_src 0 pulse(0 {dvdd} 150n 0.5n 0.5n 1799.5n 2u)
 Vd d_src 0 pwl(0 0 2250n 0 2250.5n {dvdd} 3950n {dvdd} 3950.5n 0
 + 4250n 0 4250.5n {dvdd} 5950n {dvdd} 5950.5n 0)
 

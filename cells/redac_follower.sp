@@ -15,11 +15,11 @@ XSI VSS IN NSI NSI sg13_hv_pmos w=4u l=1u
 XSF VSS FB NSF NSF sg13_hv_pmos w=4u l=1u
 
 * input pair and mirror
-XMT T NB VSS VSS sg13_hv_nmos w=3.2u l=2u               ; 4 uA tail
-XM1 X NSI T VSS sg13_hv_nmos w=10u l=2.5u
-XM2 X1 NSF T VSS sg13_hv_nmos w=10u l=2.5u
-XM3 X1 X1 AVDD AVDD sg13_hv_pmos w=4u l=2u              ; short enough to keep the mirror pole above 30 MHz
-XM4 X X1 AVDD AVDD sg13_hv_pmos w=4u l=2u
+XMT T NB VSS VSS sg13_hv_nmos w=4.8u l=2u               ; 6 uA tail
+XM1 X NSI T VSS sg13_hv_nmos w=4u l=2u                  ; small gate keeps the source-follower pole high
+XM2 X1 NSF T VSS sg13_hv_nmos w=4u l=2u
+XM3 X1 X1 AVDD AVDD sg13_hv_pmos w=3u l=1u              ; short enough to keep the mirror pole above 50 MHz
+XM4 X X1 AVDD AVDD sg13_hv_pmos w=3u l=1u
 
 * floating class AB control, 1 uA
 XMPS X IBIAS AVDD AVDD sg13_hv_pmos w=0.8u l=2u
@@ -27,21 +27,21 @@ XMNS Y NB VSS VSS sg13_hv_nmos w=0.8u l=2u
 XABP Y VBP X AVDD sg13_hv_pmos w=2u l=1u
 XABN X VBN Y VSS sg13_hv_nmos w=1u l=1u
 
-* replica stacks, 1 uA each
+* replica stacks, 1.25 uA each
 XRP1 P1 P1 AVDD AVDD sg13_hv_pmos w=2u l=1u             ; an eighth of XM6
 XRP2 VBP VBP P1 AVDD sg13_hv_pmos w=4u l=1u             ; twice XABP
-XRPS VBP NB VSS VSS sg13_hv_nmos w=0.8u l=2u
-XRN1 N1 N1 VSS VSS sg13_hv_nmos w=1u l=1u               ; an eighth of XM5
+XRPS VBP NB VSS VSS sg13_hv_nmos w=1u l=2u
+XRN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u               ; an eighth of XM5
 XRN2 VBN VBN N1 VSS sg13_hv_nmos w=2u l=1u              ; twice XABN
-XRNS VBN IBIAS AVDD AVDD sg13_hv_pmos w=0.8u l=2u
+XRNS VBN IBIAS AVDD AVDD sg13_hv_pmos w=1u l=2u
 
-* push-pull output, 8 uA at rest
+* push-pull output, about 12 uA at rest
 XM6 OUT X AVDD AVDD sg13_hv_pmos w=16u l=1u
-XM5 OUT Y VSS VSS sg13_hv_nmos w=8u l=1u
+XM5 OUT Y VSS VSS sg13_hv_nmos w=16u l=1u
 
 * Miller compensation
-XCC Z X cap_cmim w=21u l=21u                            ; 0.66 pF
-XRZ OUT Z VSS rppd w=0.5u l=50u                         ; about 26 kOhm, left-half-plane zero near crossover
+XCC Z X cap_cmim w=14.8u l=14.8u                        ; 0.33 pF, 18 V/us with the 6 uA tail
+XRZ OUT Z VSS rppd w=0.5u l=70u                         ; about 36 kOhm, left-half-plane zero near crossover
 
 * estimated wire loads
 CWX X VSS 3f

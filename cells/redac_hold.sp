@@ -11,9 +11,10 @@ XSP IN HOLD OUT AVDD sg13_hv_pmos w=2u l=0.45u
 
 * charge-cancelling dummies
 * Their widths are set by simulation rather than at half the switches, because the switch
-* charge does not split evenly between FOL and HLD. These widths keep the pedestal within
-* 0.05 mV of flat over 0.25 to 1.25 V at all three corners.
-XDN OUT HOLD OUT VSS sg13_hv_nmos w=0.8u l=0.45u
+* charge does not split evenly between FOL and HLD, and the split follows the follower's output
+* impedance. These widths keep the pedestal within 0.06 mV of flat over 0.25 to 1.25 V at all
+* three corners.
+XDN OUT HOLD OUT VSS sg13_hv_nmos w=0.7u l=0.45u
 XDP OUT TRACK OUT AVDD sg13_hv_pmos w=2u l=0.45u
 
 * hold capacitor

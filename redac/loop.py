@@ -9,6 +9,7 @@ import numpy as np
 
 LSB = 1.0 / 1024
 REFERENCE_SPAN = 20e-9
+SAMPLE_LEAD = 1e-9
 
 
 class LoopError(Exception):
@@ -120,11 +121,12 @@ def edges(time, signal, threshold):
 
 
 def frame_settling(time, output, hold, step, band):
-    """Settling after the hold opening numbered step, against the next frame's output.
+    """Settling of the frame that the hold opening numbered step ends, and its reference.
 
-    HOLD falls when the hold starts to track and rises when it opens. The output of a
-    frame lasts from its opening to the next fall, and the reference is the output at
-    the end of the following frame, which converts the same code again.
+    HOLD falls when the hold starts to track and rises when it opens. The step reaches the
+    buffer's input when the hold starts to track, so the time counts from that fall, and the
+    output of the frame lasts until the next fall. The reference is the output at the end of
+    the following frame, which converts the same code again.
     """
     threshold = 0.5 * (np.max(hold) + np.min(hold))
     if np.max(hold) - np.min(hold) < 0.5:
@@ -132,8 +134,10 @@ def frame_settling(time, output, hold, step, band):
     opening, tracking = edges(time, hold, threshold)
     if step >= len(opening):
         raise LoopError(f"hold opening {step} is missing, only {len(opening)} in the record")
-    start = opening[step]
-    later = [moment for moment in tracking if moment > start]
+    start = [moment for moment in tracking if moment < opening[step]]
+    if not start:
+        raise LoopError(f"the hold never tracks before opening {step}")
+    later = [moment for moment in tracking if moment > opening[step]]
     if len(later) < 2:
         raise LoopError(f"the frame after hold opening {step} is not complete in the record")
     end, reference_end = later[0], later[1]
@@ -141,7 +145,43 @@ def frame_settling(time, output, hold, step, band):
     if not np.any(span):
         raise LoopError("no samples before the reference point")
     reference = float(np.mean(output[span]))
-    return settle_time(time, output, reference, band, start, end), reference
+    return settle_time(time, output, reference, band, start[-1], end), reference
+
+
+def follower_error(time, output, source, hold, step, final):
+    """Distance of the follower from its final level as the hold opens, in volts.
+
+    The error is that of the output minus its input (FOL - RCN), so a drift of RCN drops out.
+    It is sampled SAMPLE_LEAD before HOLD passes half its swing at the opening numbered step,
+    because the edges of the hold clock couple onto FOL just before the switch opens. The
+    final level is the mean over the REFERENCE_SPAN that ends final seconds after the
+    opening, while the hold stays open.
+    """
+    time = np.asarray(time, dtype=float)
+    hold = np.asarray(hold, dtype=float)
+    if len(time) != len(hold) or len(time) < 2:
+        raise LoopError("waveform too short or of unequal lengths")
+    if np.max(hold) - np.min(hold) < 0.5:
+        raise LoopError("HOLD never switches")
+    opening, tracking = edges(time, hold, 0.5 * (np.max(hold) + np.min(hold)))
+    if step >= len(opening):
+        raise LoopError(f"hold opening {step} is missing, only {len(opening)} in the record")
+    if not final > REFERENCE_SPAN:
+        raise LoopError(f"final delay {final:.4g} s is not longer than the reference span")
+    sample = opening[step] - SAMPLE_LEAD
+    if sample < time[0]:
+        raise LoopError(f"the record starts after the sample of opening {step}")
+    if opening[step] + final > time[-1]:
+        raise LoopError(f"the record ends before the final level of hold opening {step}")
+    if any(opening[step] < moment <= opening[step] + final for moment in tracking):
+        raise LoopError(f"the hold tracks again before the final level of opening {step}")
+    difference = np.asarray(output, dtype=float) - np.asarray(source, dtype=float)
+    end = opening[step] + final
+    span = (time >= end - REFERENCE_SPAN) & (time < end)
+    if not np.any(span):
+        raise LoopError("no samples before the end of the final level")
+    final_level = float(np.mean(difference[span]))
+    return float(np.interp(sample, time, difference)) - final_level
 
 
 def measure_margin(paths):
@@ -165,8 +205,20 @@ def measure_settling(path, steps, band):
         seconds, reference = frame_settling(columns["time"], columns["vout"], columns["hold"],
                                             step, band)
         print(f"{label} step at hold opening {step}: reference {reference:.6f} V,"
-              f" in band {seconds * 1e9:.2f} ns after the opening", flush=True)
+              f" in band {seconds * 1e9:.2f} ns after the hold starts to track", flush=True)
         worst = seconds if worst is None else max(worst, seconds)
+    return worst
+
+
+def measure_follower(path, steps, final):
+    columns = read_columns(path, ["time", "fol", "rcn", "hold"])
+    worst = None
+    for label, step in steps:
+        error = follower_error(columns["time"], columns["fol"], columns["rcn"], columns["hold"],
+                               step, final)
+        print(f"{label} step at hold opening {step}: FOL {error * 1e3:+.4f} mV from its final"
+              f" level", flush=True)
+        worst = abs(error) if worst is None else max(worst, abs(error))
     return worst
 
 
@@ -187,6 +239,12 @@ def main(argv=None):
     settle.add_argument("--step", type=parse_step, action="append", required=True,
                         help="LABEL=INDEX of the hold opening that follows a step")
     settle.add_argument("--band-lsb", type=float, default=0.5)
+    follower = commands.add_parser("follower", help="FOL against its final level as the hold opens")
+    follower.add_argument("file", help="wrdata file with time, fol, rcn and hold")
+    follower.add_argument("--step", type=parse_step, action="append", required=True,
+                          help="LABEL=INDEX of the hold opening that ends a step")
+    follower.add_argument("--final-ns", type=float, default=900.0,
+                          help="delay from the opening to the end of the final level")
     args = parser.parse_args(argv)
 
     # resolve names in the run folder
@@ -195,10 +253,14 @@ def main(argv=None):
         if args.command == "margin":
             worst, gain = measure_margin([os.path.join(folder, name) for name in args.files])
             figures = {"phase_margin_deg": worst, "loop_gain_db": gain}
-        else:
+        elif args.command == "settle":
             worst = measure_settling(os.path.join(folder, args.file), args.step,
                                      args.band_lsb * LSB)
             figures = {"settle_ns": worst * 1e9}
+        else:
+            worst = measure_follower(os.path.join(folder, args.file), args.step,
+                                     args.final_ns * 1e-9)
+            figures = {"follower_settle_mv": worst * 1e3}
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

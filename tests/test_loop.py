@@ -11,6 +11,9 @@ from redac import loop
 CASES = Path(__file__).parent / "cases" / "loop"
 BAND = 0.5 * loop.LSB
 FRAME = 2e-6
+LONG_FRAME = 3e-6
+TRACK = 1.75e-6
+OPEN = 1.95e-6
 VDD = 3.3
 
 
@@ -44,19 +47,45 @@ def write_settle(path, time, vout, hold):
 
 
 def frames(codes, rising_tau, falling_tau, step=0.5e-9):
-    """HOLD and VOUT for a run of frames: hold tracks 1.65 to 1.95 us in each frame."""
+    """HOLD and VOUT for a run of frames: the hold tracks 1.75 to 1.95 us in each frame.
+
+    VOUT starts towards the new level as the hold starts to track.
+    """
     time = np.arange(0.0, len(codes) * FRAME + 1.8e-6, step)
     phase = np.mod(time, FRAME)
-    hold = np.where((phase >= 1.65e-6) & (phase < 1.95e-6), 0.0, VDD)
+    hold = np.where((phase >= TRACK) & (phase < OPEN), 0.0, VDD)
     levels = 0.25 + np.array(codes) / 1023.0
     vout = np.full_like(time, levels[0])
     for index in range(1, len(codes)):
-        opening = index * FRAME + 1.95e-6
+        start = index * FRAME + TRACK
         change = levels[index] - levels[index - 1]
         tau = rising_tau if change > 0 else falling_tau
-        after = time >= opening
-        vout[after] = levels[index] - change * np.exp(-(time[after] - opening) / tau)
+        after = time >= start
+        vout[after] = levels[index] - change * np.exp(-(time[after] - start) / tau)
     return time, vout, hold
+
+
+def follower_frames(changes, taus, droop=0.0, step=0.1e-9):
+    """FOL, RCN and HOLD for frames of 3 us in which the hold tracks 1.75 to 1.95 us.
+
+    FOL sits 1.5 mV above RCN and carries a decaying error from the start of tracking. RCN
+    droops at droop volts a second.
+    """
+    time = np.arange(0.0, len(changes) * LONG_FRAME + 0.1e-6, step)
+    phase = np.mod(time, LONG_FRAME)
+    hold = np.where((phase >= TRACK) & (phase < OPEN), 0.0, VDD)
+    rcn = 0.75 - droop * time
+    fol = rcn + 1.5e-3
+    for index, (change, tau) in enumerate(zip(changes, taus)):
+        start = index * LONG_FRAME + TRACK
+        after = time >= start
+        fol[after] += change * np.exp(-(time[after] - start) / tau) * (time[after] < start + 2e-6)
+    return time, fol, rcn, hold
+
+
+def write_follower(path, time, fol, rcn, hold):
+    table = np.column_stack([time, fol, rcn, hold])
+    np.savetxt(path, table, fmt="%.10e", header="time fol rcn hold", comments=" ")
 
 
 def test_two_pole_margin():
@@ -154,11 +183,37 @@ def test_frames_take_the_worst(tmp_path, taus):
     assert worst == pytest.approx(120e-9 * math.log(1.0 / BAND), rel=0.005)
 
 
-def test_frames_count_from_the_opening():
-    print("settling counts from the hold opening, not from the start of tracking")
+def test_frames_count_from_the_tracking_start():
+    print("settling counts from the start of tracking, not from the hold opening")
     time, vout, hold = frames([0, 0, 1023, 1023], 100e-9, 100e-9)
     seconds, _ = loop.frame_settling(time, vout, hold, 2, BAND)
     assert seconds == pytest.approx(100e-9 * math.log(1.0 / BAND), rel=0.005)
+
+
+def test_step_settled_before_the_opening():
+    print("fast step, in band 229 ns after tracking starts and 29 ns after the opening")
+    time, vout, hold = frames([0, 0, 1023, 1023], 30e-9, 30e-9)
+    seconds, _ = loop.frame_settling(time, vout, hold, 2, BAND)
+    assert seconds == pytest.approx(30e-9 * math.log(1.0 / BAND), rel=0.005)
+    assert seconds > OPEN - TRACK
+
+
+def test_step_within_the_track_reads_its_delay():
+    print("step that reaches VOUT 120 ns after tracking starts")
+    time, vout, hold = frames([0, 0, 0, 0], 30e-9, 30e-9)
+    start = 2 * FRAME + TRACK + 120e-9
+    after = time >= start
+    vout[after] = 0.25 + 1.0 * (1 - np.exp(-(time[after] - start) / 30e-9))
+    seconds, _ = loop.frame_settling(time, vout, hold, 2, BAND)
+    assert seconds == pytest.approx(120e-9 + 30e-9 * math.log(1.0 / BAND), rel=0.005)
+
+
+def test_never_tracking_before_the_opening_refused():
+    print("record that starts while the hold tracks, so opening 0 has no start")
+    time, vout, hold = frames([0, 0, 1023, 1023], 100e-9, 100e-9)
+    keep = time >= TRACK + 50e-9
+    with pytest.raises(loop.LoopError, match="never tracks"):
+        loop.frame_settling(time[keep] - time[keep][0], vout[keep], hold[keep], 0, BAND)
 
 
 def test_reference_is_the_next_frame():
@@ -172,7 +227,7 @@ def test_reference_is_the_next_frame():
 def test_offset_next_frame_moves_the_figure():
     print("a repeated frame that lands 0.3 mV higher narrows the band on the rising side")
     time, vout, hold = frames([0, 0, 1023, 1023], 100e-9, 100e-9)
-    next_frame = time >= 3 * FRAME + 1.95e-6
+    next_frame = time >= 3 * FRAME + TRACK
     vout = vout + np.where(next_frame, 0.3e-3, 0.0)
     seconds, reference = loop.frame_settling(time, vout, hold, 2, BAND)
     assert reference == pytest.approx(1.2503, abs=1e-6)
@@ -207,6 +262,68 @@ def test_bad_settle_input_fails(name, monkeypatch):
     print(f"settling from {name}")
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert loop.main(["settle", name, "--step", "rising=2"]) != 0
+
+
+def test_follower_error_at_the_opening():
+    print("FOL 1 V off at the start of tracking, tau 40 ns, read 199 ns later")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9)
+    assert error == pytest.approx(math.exp(-199e-9 / 40e-9), rel=0.01)
+
+
+def test_follower_error_keeps_its_sign():
+    print("FOL approaching from below reads negative")
+    time, fol, rcn, hold = follower_frames([0.0, -0.5], [40e-9, 25e-9])
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9)
+    assert error == pytest.approx(-0.5 * math.exp(-199e-9 / 25e-9), rel=0.01)
+
+
+def test_follower_error_ignores_droop():
+    print("RCN drooping at 2 mV/us, followed by FOL")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9], droop=2e3)
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9)
+    assert error == pytest.approx(math.exp(-199e-9 / 40e-9), rel=0.01)
+
+
+def test_follower_error_skips_the_edge_kick():
+    print("10 mV kick on FOL within 0.5 ns of the opening")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    kick = np.abs(time - (LONG_FRAME + OPEN)) < 0.5e-9
+    fol[kick] += 10e-3
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9)
+    assert error == pytest.approx(math.exp(-199e-9 / 40e-9), rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(40e-9, 25e-9), (25e-9, 40e-9)])
+def test_follower_takes_the_worst(tmp_path, taus):
+    print("rising and falling steps with unequal time constants, in both orders")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0, -1.0], [40e-9, *taus])
+    path = tmp_path / "follower_settle.txt"
+    write_follower(path, time, fol, rcn, hold)
+    worst = loop.measure_follower(str(path), [("rising", 1), ("falling", 2)], 900e-9)
+    assert worst == pytest.approx(math.exp(-199e-9 / 40e-9), rel=0.01)
+
+
+def test_follower_final_level_past_the_record_refused():
+    print("final level later than the end of the record")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    with pytest.raises(loop.LoopError, match="record ends"):
+        loop.follower_error(time, fol, rcn, hold, 1, 2e-6)
+
+
+def test_follower_final_level_after_tracking_refused():
+    print("final level that falls in the next frame's tracking")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0, 0.0], [40e-9, 40e-9, 40e-9])
+    with pytest.raises(loop.LoopError, match="tracks again"):
+        loop.follower_error(time, fol, rcn, hold, 1, 2.9e-6)
+
+
+@pytest.mark.parametrize("name", ["ragged_follower.txt", "no_rcn_follower.txt",
+                                  "missing_follower.txt"])
+def test_bad_follower_input_fails(name, monkeypatch):
+    print(f"follower error from {name}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert loop.main(["follower", name, "--step", "rising=1"]) != 0
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,84 @@
+* Hold pedestal and droop over the span
+
+.param level=0.75
+
+* supplies and bias
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
+
+* RCN as the follower sees it, 192 kOhm and 1 pF
+Vlevel level 0 {level}
+XRS level rcn 0 rppd w=0.5u l=185u b=1
+XCS rcn 0 cap_cmim w=26u l=26u
+Xfol rcn fol fol ibfol avdd 0 redac_follower
+
+* hold clock through its DVDD buffer and up-shifter, open at 400 ns
+Vhold hold_src 0 pulse(0 {dvdd} 400n 0.5n 0.5n 10u 20u)
+Rhold hold_src hold_in 1k
+Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
+Xholdup hold_dv hold dvdd avdd 0 redac_level_up
+
+* hold, buffer into 2 pF and idle comparator
+Xhold fol hld hold avdd 0 redac_hold
+Xbuf hld vout vout ibbuf avdd 0 redac_buffer
+XCL vout 0 cap_cmim w=36.5u l=36.5u
+Rchop chop 0 1k
+Rstrobe strobe 0 1k
+Rcmpen cmpen 0 1k
+Xcmp hld fol chop strobe cmpen ibcmp cmpout avdd 0 redac_comparator
+
+* operating point
+* Nodesets from the live state, as in the loop testbenches, with the hold tracking and the
+* comparator's latch holding q high. Without them slow_cold falls back to a pseudo-transient
+* operating point.
+.nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
++ v(ibcmp)={vdd-1.1} v(fol)={level} v(hld)={level} v(vout)={level} v(xfol.z)={level}
++ v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85} v(xfol.t)={0.8*level+0.04}
++ v(xbuf.s)={level+0.85} v(xfol.x)={vdd-0.88} v(xfol.x1)={vdd-0.88} v(xfol.y)=0.76
++ v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72 v(xbuf.x1)=0.8
++ v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.s1x)={vdd-0.8} v(xcmp.s2x)=0 v(xcmp.ltail)=1.3
++ v(xcmp.pa)=0.41 v(xcmp.pb)=0.41 v(xcmp.tail)={level+0.85} v(hold)=0 v(xholdup.out)=0
++ v(xholdup.outb)={vdd} v(xholdup.abar)={dvdd} v(xholdup.atrue)=0 v(hold_dv)=0
++ v(xholdbuf.net1)={dvdd} v(xhold.track)={vdd}
+
+.control
+option numdgt=8
+
+* pedestal 100 ns after the opening, droop over the next 2 us
+let low = 1
+let high = -1
+let droop = 0
+foreach lev 0.25 0.5 0.75 1.0 1.25
+  alterparam level=$lev
+  reset
+  tran 0.5n 2600n
+  meas tran fol_open find v(fol) at=399n
+  meas tran hld_held find v(hld) at=500n
+  meas tran hld_late find v(hld) at=2500n
+  let offset = (hld_held - fol_open) * 1000
+  let change = abs(hld_late - hld_held) * 1000
+  echo "level $lev: pedestal $&offset mV, droop $&change mV"
+  if offset < low
+    let low = offset
+  end
+  if offset > high
+    let high = offset
+  end
+  if change > droop
+    let droop = change
+  end
+end
+
+* report the worst of the span
+let pedestal = abs(high)
+if abs(low) > pedestal
+  let pedestal = abs(low)
+end
+let spread = high - low
+echo "pedestal_mv = $&pedestal"
+echo "pedestal_change_mv = $&spread"
+echo "droop_mv = $&droop"
+.endc
+
+.end
