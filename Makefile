@@ -1,10 +1,11 @@
 # Relaxation DAC macro
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test pytest signoff clean
+.PHONY: all rtl convert test pytest signoff crossings clean gds picture
 
 all: rtl convert
 
@@ -19,11 +20,30 @@ convert: rtl
 	signoff sim signoff/redac.toml convert --corner typical
 	@grep -h "^word =\|^fol:\|^vout:\|^pair\|^code_error_lsb\|^decision_errors" build/signoff/redac.sim.convert/spec/convert/typical/command.log
 
+# draw the core from the kit's PCells, and picture it for the documents
+gds: build/layout/redac_core.gds
+
+build/layout/redac_core.gds: layout/redac_core.py cells/redac_core.sp cells/redac_driver.sp cells/redac_rc.sp cells/redac_comparator.sp
+	$(LAYOUT_PYTHON) layout/redac_core.py
+
+picture: doc/redac_core_layout.png
+
+doc/redac_core_layout.png: build/layout/redac_core.gds layout/render.py
+	$(LAYOUT_PYTHON) layout/render.py
+
 pytest:
 	$(PYTHON) -m pytest tests -q
 
-signoff: rtl
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# sign off every configuration at once, so the drawn core's runs fill the cores that the whole macro leaves
+signoff: rtl gds
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	signoff run signoff/$*.toml
+
+# run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: rtl gds
+	$(PYTHON) -m redac.crossings
 
 test: pytest signoff
 

@@ -1,4 +1,5 @@
 * Comparator decisions, kickback and noise
+.include ../cells/redac_core.sp
 
 * supply and bias, 5 uA from a kit mirror for each comparator
 VAVDD avdd 0 {vdd}
@@ -30,8 +31,16 @@ REN en_src cmp_en 1k
 VSTROBE strobe_src 0 pulse(0 {vdd} 2050n 0.5n 0.5n 99.5n 2000n)
 RSTROBE strobe_src strobe 1k
 
-* comparator under test, loaded by a level shifter input
-XDUT inp inn chop strobe cmp_en ib_cmp out avdd 0 redac_comparator
+* references for the driver, which idles in reset with RCN held at VREFL
+VRH vrh_src 0 1.25
+RRH vrh_src vrefh 50
+VRL vrl_src 0 0.25
+RRL vrl_src vrefl 50
+RIDLE idle 0 1k
+RRST avdd rst 1k
+
+* comparator under test inside the drawn core, loaded by a level shifter input
+XDUT idle idle idle idle rst chop strobe cmp_en vrefh vrefl rcn inp inn ib_cmp out avdd 0 redac_core
 XLOAD out 0 cap_cmim w=3u l=3u
 
 * second comparator for .noise, held enabled at 0.75 V
@@ -40,10 +49,10 @@ RNP np_src np 1k
 VNN nn_src 0 dc 0.75
 RNN nn_src nn 1k
 VNEN nen 0 {vdd}
-XNOISE np nn 0 0 nen ib_noise nout avdd 0 redac_comparator
+XNOISE idle idle idle idle rst 0 0 nen vrefh vrefl rcn_noise np nn ib_noise nout avdd 0 redac_core
 
 * start the SR latch cleared
-.ic v(xdut.q)=0
+.ic v(xdut.xcmp.q)=0
 
 .control
 set wr_singlescale
@@ -54,11 +63,11 @@ option numdgt=10
 op
 let supply = v(avdd)
 set high = "$&supply"
-noise v(xnoise.pb, xnoise.pa) vnp dec 20 1k 10g 1
+noise v(xnoise.xcmp.pb, xnoise.xcmp.pa) vnp dec 20 1k 10g 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
 ac dec 20 1k 10g
-let gain = mag(v(xnoise.pb) - v(xnoise.pa))
+let gain = mag(v(xnoise.xcmp.pb) - v(xnoise.xcmp.pa))
 wrdata gain.dat gain
 
 * decisions at each common mode, both chop states

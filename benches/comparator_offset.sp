@@ -1,4 +1,5 @@
 * Comparator offset before chopping
+.include ../cells/redac_core.sp
 
 * supply and bias, 5 uA from a kit mirror
 VAVDD avdd 0 {vdd}
@@ -23,11 +24,20 @@ REN en_src cmp_en 1k
 VSTROBE strobe_src 0 pwl(0 0 300n 0 300.5n {vdd})
 RSTROBE strobe_src strobe 1k
 
-XDUT inp inn chop strobe cmp_en ib_cmp out avdd 0 redac_comparator
+* references for the driver, which idles in reset with RCN held at VREFL
+VRH vrh_src 0 1.25
+RRH vrh_src vrefh 50
+VRL vrl_src 0 0.25
+RRL vrl_src vrefl 50
+RIDLE idle 0 1k
+RRST avdd rst 1k
+
+* comparator inside the drawn core
+XDUT idle idle idle idle rst chop strobe cmp_en vrefh vrefl rcn inp inn ib_cmp out avdd 0 redac_core
 XLOAD out 0 cap_cmim w=3u l=3u
 
 * start the SR latch cleared
-.ic v(xdut.q)=0
+.ic v(xdut.xcmp.q)=0
 
 .csparam halfvdd={vdd/2}
 

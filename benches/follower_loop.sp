@@ -1,4 +1,5 @@
 * Follower loop gain with its hold and comparator load
+.include ../cells/redac_core.sp
 
 .param level=0.75
 
@@ -29,7 +30,14 @@ Vstrobe strobesrc 0 0
 Rstrobe strobesrc strobe 1k
 Ven ensrc 0 {vdd}
 Ren ensrc cmpen 1k
-Xcmp hld fol chop strobe cmpen ibcmp cmpout avdd 0 redac_comparator
+* references for the driver, which idles in reset with RCN held at VREFL
+VRH vrh_src 0 1.25
+RRH vrh_src vrefh 50
+VRL vrl_src 0 0.25
+RRL vrl_src vrefl 50
+RIDLE idle 0 1k
+RRST avdd rst 1k
+Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibcmp cmpout avdd 0 redac_core
 
 * operating point
 * The DC solution does not converge at slow_cold from ngspice's own start, and ngspice then

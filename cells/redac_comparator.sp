@@ -30,6 +30,12 @@ XM1B pb xa tail tail sg13_hv_pmos w=20u l=1u              ; wide for gm near wea
 XM2A pa xb tail tail sg13_hv_pmos w=20u l=1u
 XM2B pa xb tail tail sg13_hv_pmos w=20u l=1u
 
+* dummies at the ends of both rows of the pair, shorted to the tail so that they carry no current
+XMD1 tail tail tail tail sg13_hv_pmos w=20u l=1u
+XMD2 tail tail tail tail sg13_hv_pmos w=20u l=1u
+XMD3 tail tail tail tail sg13_hv_pmos w=20u l=1u
+XMD4 tail tail tail tail sg13_hv_pmos w=20u l=1u
+
 * preamplifier loads
 XRLA pb VSS VSS rppd w=1u l=196u                          ; about 51 kOhm, output near 0.5 V keeps the pair saturated at 0.25 V
 XRLB pa VSS VSS rppd w=1u l=196u
@@ -75,13 +81,4 @@ XO1N ob q VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XO1P ob q AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 XO2N OUT ob VSS VSS sg13_hv_nmos w=1u l=0.45u
 XO2P OUT ob AVDD AVDD sg13_hv_pmos w=2u l=0.45u
-
-* estimated wire loads
-CW1 xa VSS 3f
-CW2 xb VSS 3f
-CW3 pa VSS 3f
-CW4 pb VSS 3f
-CW5 op VSS 2f
-CW6 on VSS 2f
-CW7 tail VSS 3f
 .ends redac_comparator

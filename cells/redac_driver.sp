@@ -133,12 +133,4 @@ XEN2P END end_b AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=8
 * reference switches
 XSWH VREFH gate_hi DRV VSS sg13_hv_nmos w=80u l=0.45u ng=16     ; wider than the low side, less Vgs at VREFH
 XSWL VREFL gate_lo DRV VSS sg13_hv_nmos w=48u l=0.45u ng=8      ; close to the high side at 3.3 V
-
-* estimated wire loads
-CW1 DRV VSS 20f
-CW2 END VSS 10f
-CW3 gate_hi VSS 5f
-CW4 gate_lo VSS 5f
-CW5 ckb VSS 2f
-CW6 ckp VSS 3f
 .ends redac_driver

@@ -16,8 +16,8 @@ XRP5 r4 r5 DRV rppd w=3u l=28.95u
 XRP6 r5 r6 DRV rppd w=3u l=28.95u
 XRP7 r6 r7 DRV rppd w=3u l=28.95u
 XRP8 r7 r8 DRV rppd w=3u l=28.95u
-XRP9A r8 r9a DRV rppd w=3u l=10.1u                       ; split section, trims the last digit
-XRP9B r9a r9 VSS rppd w=3u l=18.85u
+XRP9A r8 r9a DRV rppd w=3u l=5.0u                        ; split section, trims the last digit on the drawn core
+XRP9B r9a r9 VSS rppd w=3u l=23.95u
 XRP10 r9 r10 VSS rppd w=3u l=28.95u
 XRP11 r10 r11 VSS rppd w=3u l=28.95u
 XRP12 r11 r12 VSS rppd w=3u l=28.95u
@@ -43,9 +43,4 @@ XC RCN VSS cap_cmim w=52.3u l=52.3u                      ; 4.1 pF, kT/C 32 uV rm
 
 * reset switch
 XSR VREFL RST RCN VSS sg13_hv_nmos w=2u l=0.45u          ; about 0.8 kOhm, settles to 1 mV in 25 ns
-
-* estimated wire loads
-CW1 RCN VSS 10f
-CW2 r16 VSS 5f
-CW3 DRV VSS 80f                                          ; well under the DRV-side sections
 .ends redac_rc

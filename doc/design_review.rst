@@ -55,8 +55,8 @@ First review
    * - 8
      - The drawn core had no configuration of kind analog.
      - minor
-     - ``signoff/redac_core.toml`` follows when the core is drawn.
-     - Pending with the core's layout.
+     - ``signoff/redac_core.toml`` judges the drawn core.
+     - ``signoff/redac_core.toml``: DRC and LVS of the drawn core, the planted layout fault, and the tau_drift row on the extracted core through the rc testbench at every corner and both supply ends.
    * - 9
      - Seven up-shifters for eight signals, a clash of EN names, missing supply ports of ``redac_level_down``, a wrong statement on code 1023 and an estimated CI time.
      - minor
@@ -93,5 +93,118 @@ Second reading
    * - 13
      - The hold opens 250 ns after the step while the buffer may still slew, and the buffer's input device then takes charge from the floating hold capacitor.
      - serious
-     - The settle bench opens the hold 250 ns after the step, as the frame does, and measures VOUT against its value when the same code repeats.
-     - Bench ``settle`` (row ``buffer_settling``).
+     - The settle bench tracks from the falling edge in clock 17 to the falling edge in clock 19, as the frame does, counts from the start of tracking, and measures VOUT against its value when the same code repeats.
+     - Bench ``settle`` (row ``buffer_settling``) and the tests of ``redac.loop``.
+
+Review of the first landing
+---------------------------
+
+The first landing was read cell by cell and bench by bench, run from a clean clone, and its trim waveforms were examined. The repairs below follow from it. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One trim run took 10 to 11 min of one core against 4 min. ngspice forces trtol to 1 once an XSPICE device is present, so the earlier attempts with trtol 20 and 40 never took effect.
+     - serious
+     - Whole-macro decks set ``xtrtol=7``, which moved the read-outs by at most 48 uV and V_A - V_B by 2.6 uV against trtol 1 on the convert deck at typical. A deck that stops with a time step too small under xtrtol is run once more at trtol 1.
+     - The comparison table in the note on whole-macro bench runtime. Each command prints ``cpu_s``.
+   * - R2
+     - Each of the 24 va_vb sample runs converted all twelve frames, of which the row reads two.
+     - serious
+     - The function rows come from bench ``convert`` (no mismatch), and ``trim`` runs the start-up and one calibration cycle (8.1 us).
+     - Rows ``function_typical``, ``function`` and ``function_decisions`` on ``convert``, row ``va_vb`` on ``trim``.
+   * - R3
+     - The CI budget could not hold with the runs above.
+     - serious
+     - R1 and R2. The trim bench took 151 to 212 s and the convert bench 426 to 480 s of one core at the three corners.
+     - ``cpu_s`` in each command's log, and the CI time in the README.
+   * - R4
+     - FOL was 0.59 mV from its final level 250 ns after the end switch opened at slow_cold, slew-limited at 3.5 V/us.
+     - serious
+     - A faster follower (6 uA tail, 0.33 pF Miller capacitor, about 12 uA in the output stage), and a buffer whose smaller input pair draws less from HLD while it slews.
+     - Bench ``follower_settle`` (project row ``follower_settling``, at most 0.1 mV).
+   * - R5
+     - The hold started to track half a clock before the end switch opened, so the 2 pF hold loaded FOL while the last digit still charged RCN, in output frames only.
+     - serious
+     - The logic launches HOLD at the falling edge in clock 17, 50 ns after the end switch opens.
+     - ``rtl/redac_logic.sv``. The benches ``follower_settle``, ``settle``, ``rc`` and ``end_charge`` use the same timing.
+   * - R6
+     - Block budgets missed at the corners: the follower's and the buffer's loop gain, the end switch's resistance change and the nonlinear capacitance on RCN.
+     - minor
+     - The RCN capacitance falls to 0.39 to 0.48% with a long, narrow dummy, and the end switch changes by 10 to 16 Ohm at the corners against the budget scaled with R (25 Ohm). The loop gains stay short at the bottom of the span after three attempts each.
+     - Project rows ``rcn_nonlinear_cap``, ``end_switch_change``, ``follower_loop_gain`` and ``buffer_loop_gain``. The last two are pending with their figures.
+   * - R7
+     - Tau mismatch of about 0.3% (1 sigma) spreads V_A - V_B past the limit with one word per corner.
+     - serious
+     - R falls and C rises by four (48 kOhm, 4.1 pF), with about ten times the resistor area, and the switches widen with them. Over 12 seeds at typical, RC matches to 0.068%. The trim bench takes one word per corner from the nominal core.
+     - The note on tau mismatch. Bench ``trim`` (row ``va_vb``), which prints the same word in every sample of a corner.
+   * - R8
+     - The comparator's offset before chopping was a hand estimate.
+     - minor
+     - Bench ``comparator_offset`` bisects the offset at three common modes over 8 mismatch samples.
+     - Project row ``comparator_offset`` (3 sigma within 5 mV), pending with its figure and attempts.
+   * - R9
+     - The follower and the buffer held a 0 V loop probe in their feedback wire.
+     - minor
+     - Each has its feedback input as a port that ``redac_top`` ties to its output, and the loop benches hold the probe.
+     - Benches ``follower_loop`` and ``buffer_loop``.
+   * - R10
+     - The last-digit fix rests on the bodies of the rppd sections nearer DRV, which LVS does not compare.
+     - serious
+     - The sections are drawn in an NWell tied to DRV, and the extraction keeps three terminals for each rppd, with the body on DRV for the nine sections in the well and on VSS for the rest, as in the schematic (read in the extracted netlist). The end switch's own strip capacitance lengthened the last digit on the extracted core, so the split of the well was moved by 5.1 um.
+     - Bench ``end_charge`` on the extracted core (row ``last_digit``).
+   * - R11
+     - At slow_cold the loop benches ran on a transient operating point.
+     - minor
+     - Nodesets from a known state. Every corner now converges to a DC operating point, within 1.3 uV of the transient one on FOL.
+     - The logs of ``follower_loop``, ``buffer_loop`` and ``hold``.
+   * - R12
+     - The settling figure started at the hold opening, 200 to 300 ns after the step reached the buffer.
+     - serious
+     - ``redac.loop`` counts from the start of tracking and keeps the reference of the repeated code.
+     - Row ``buffer_settling`` and a test with a known step time.
+
+Review of the plan for corners, layout, model and logic
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - One word per corner leaves va_vb to the tau mismatch, about 0.3% (1 sigma) in the first network.
+     - serious
+     - The trim bench checks one word per corner on all 8 samples, and the network is sized for 0.068% (R7).
+     - Bench ``trim`` (row ``va_vb``). The word does not come from the search yet, so the row is pending.
+   * - 15
+     - A model fitted to the run it is compared with agrees by construction.
+     - serious
+     - The model takes its parameters from the block simulations of the nominal part, and nothing is fitted to the transistor run.
+     - Pending with the model (row ``model_agreement``).
+   * - 16
+     - A TRIM change in clock 18 or 19 is sampled while READY is still high.
+     - serious
+     - READY falls from the clock in which TRIM differs from the table's word.
+     - Pending with the logic bench (row ``logic_bench``).
+   * - 17
+     - A fault in a drawn child's schematic fails LVS, which is a crash and no catch.
+     - minor
+     - The fault that moves a model figure patches a block still simulated from its schematic.
+     - Pending with that fault.
+   * - 18
+     - The 4-minute trim run was proven on a shorter bench.
+     - minor
+     - R1 and R2 on the bench itself.
+     - ``cpu_s`` of every trim run, and the CI time in the README.

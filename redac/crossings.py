@@ -26,6 +26,7 @@ BENCHES = {
     "follower_settle": "follower and hold",
     "buffer_loop": "buffer",
     "settle": "hold and buffer",
+    "hold": "hold",
     "startup": "bias",
     "levels": "level shifters",
 }

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,11 +16,16 @@ class MeasurementError(ValueError):
     pass
 
 
+def hierarchical(name):
+    """The schematic's name of a node that the extracted, flat core names xcore.xrc_r16."""
+    return re.sub(r"^v\(xcore\.(x[a-z]+)_", r"v(xcore.\1.", name)
+
+
 def read_table(path, columns, scale="time"):
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
     with open(path) as handle:
-        header = handle.readline().split()
+        header = [hierarchical(name) for name in handle.readline().split()]
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()

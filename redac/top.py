@@ -127,7 +127,6 @@ def deck(environment, frames, word, stop, saves, extra="", xtrtol=XTRTOL):
         f".include {environment.header}",
         f".include {environment.netlist}",
         f".include {STDCELLS}",
-        f".include {ROOT / 'cells' / 'redac_core.sp'}",
         f".include {ROOT / 'cells' / 'redac_top.sp'}",
         '.model redac_logic_cosim d_cosim simulation="ivlng" sim_args=["./redac_logic.vvp"]',
         *supplies(environment),

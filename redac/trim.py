@@ -37,7 +37,6 @@ def tau_deck(environment, header):
         "* core step for tau",
         f".include {header}",
         f".include {environment.netlist}",
-        f".include {top.ROOT / 'cells' / 'redac_core.sp'}",
         *top.supplies(environment),
         f"VCK CK_S 0 pulse(0 {avdd} {PERIOD:.4g} {edge} {edge} {PERIOD / 2 - edge:.4g} {PERIOD:.4g})",
         "RCK CK_S CK 1k",

@@ -128,6 +128,15 @@ def test_rc_reports_drift_and_resistance(tmp_path, capsys):
     assert float(printed["ron_end_ohm"]) == pytest.approx(100, abs=0.5)
 
 
+def test_rc_reads_the_flat_names_of_an_extracted_core(tmp_path, capsys):
+    time, columns = frame(193e-9, end_ohm=150.0)
+    columns["v(xcore.xrc_r16)"] = columns.pop("v(xcore.xrc.r16)")
+    write_table(tmp_path / "tau_27.dat", time, columns)
+    assert tau.main(["--dir", str(tmp_path), "rc", "--temps=27"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["ron_end_ohm"]) == pytest.approx(150, abs=0.5)
+
+
 def test_rc_fails_on_a_missing_temperature(tmp_path):
     time, columns = frame(193e-9)
     write_table(tmp_path / "tau_27.dat", time, columns)

@@ -1,0 +1,54 @@
+# Picture of the drawn core
+
+import os
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "build/layout/redac_core.gds"
+PICTURE = ROOT / "doc/redac_core_layout.png"
+LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+WIDTH = 1000
+
+# the marker and text layers hide the devices, so leave them out
+HIDDEN = {(44, 0), (51, 0), (52, 0), (63, 0), (111, 0), (28, 0), (128, 0), (30, 25)}
+
+
+def sign(path, key, text):
+    """Name the generator in a tEXt chunk right after the PNG header."""
+    data = path.read_bytes()
+    body = key.encode() + b"\0" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    header_end = 8 + 4 + 4 + 13 + 4
+    path.write_bytes(data[:header_end] + chunk + data[header_end:])
+
+
+def main():
+    if not SOURCE.exists():
+        sys.exit(f"error: {SOURCE.relative_to(ROOT)} is missing; run make gds first")
+    print(f"rendering {SOURCE.relative_to(ROOT)}", flush=True)
+    view = lay.LayoutView()
+    view.load_layout(str(SOURCE), False)
+    view.load_layer_props(str(LAYERS))
+    view.max_hier()
+    for layer in view.each_layer():
+        if (layer.source_layer, layer.source_datatype) in HIDDEN:
+            layer.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    height = int(WIDTH * box.height() / box.width())
+    view.save_image(str(PICTURE), WIDTH, height)
+
+    sign(PICTURE, "Software", "layout/render.py, from build/layout/redac_core.gds of layout/redac_core.py")
+    print(f"wrote {PICTURE.relative_to(ROOT)} ({PICTURE.stat().st_size // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()

@@ -80,3 +80,57 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | RC network | rcn_cap | ss_bcs_cold | end_switch_change | 15.51048 | at most 25 | met on the schematic | 18576bb with uncommitted changes |
 | RC network | rcn_cap | ss_bcs_hot | rcn_nonlinear_cap | 0.5752483 | at most 0.5 | missed on the schematic | 18576bb with uncommitted changes |
 | RC network | rcn_cap | ss_bcs_hot | end_switch_change | 29.76044 | at most 25 | missed on the schematic | 18576bb with uncommitted changes |
+| follower | follower_loop | ss_cold_low | follower_stability | 64.794 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ss_cold_low | follower_loop_gain | 75.6113 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_hot_low | follower_stability | 65.9461 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_hot_low | follower_loop_gain | 68.3196 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_wcs_cold | follower_stability | 66.7295 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_wcs_cold | follower_loop_gain | 75.9499 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_wcs_hot | follower_stability | 67.7803 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ff_wcs_hot | follower_loop_gain | 68.7188 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ss_bcs_cold | follower_stability | 62.1921 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ss_bcs_cold | follower_loop_gain | 74.633 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ss_bcs_hot | follower_stability | 65.9475 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| follower | follower_loop | ss_bcs_hot | follower_loop_gain | 66.2942 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ss_cold_low | follower_settling | 0.1441 | at most 0.1 | missed on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ff_hot_low | follower_settling | 0.0632 | at most 0.1 | met on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ff_wcs_cold | follower_settling | 0.1082 | at most 0.1 | missed on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ff_wcs_hot | follower_settling | 0.1929 | at most 0.1 | missed on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ss_bcs_cold | follower_settling | 0.0114 | at most 0.1 | met on the schematic | c27a862 with uncommitted changes |
+| follower and hold | follower_settle | ss_bcs_hot | follower_settling | 0.016 | at most 0.1 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_cold_low | buffer_stability | 71.1626 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_cold_low | buffer_loop_gain | 84.341 | at least 80 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_hot_low | buffer_stability | 72.912 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_hot_low | buffer_loop_gain | 75.0435 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_wcs_cold | buffer_stability | 72.543 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_wcs_cold | buffer_loop_gain | 84.7571 | at least 80 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_wcs_hot | buffer_stability | 75.7547 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ff_wcs_hot | buffer_loop_gain | 76.4245 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_bcs_cold | buffer_stability | 67.9365 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_bcs_cold | buffer_loop_gain | 83.4559 | at least 80 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_bcs_hot | buffer_stability | 71.0906 | at least 60 | met on the schematic | c27a862 with uncommitted changes |
+| buffer | buffer_loop | ss_bcs_hot | buffer_loop_gain | 72.0568 | at least 80 | missed on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ss_cold_low | buffer_settling | 280.383 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ff_hot_low | buffer_settling | 298.1317 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ff_wcs_cold | buffer_settling | 312.37 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ff_wcs_hot | buffer_settling | 305.8648 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ss_bcs_cold | buffer_settling | 281.6231 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold and buffer | settle | ss_bcs_hot | buffer_settling | 299.1369 | at most 1000 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_cold_low | hold_pedestal | 0.087 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_cold_low | hold_pedestal_change | 0.0443 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_cold_low | hold_droop | 0 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_hot_low | hold_pedestal | 0.148 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_hot_low | hold_pedestal_change | 0.1279 | at most 0.098 | missed on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_hot_low | hold_droop | 0.0146 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_cold | hold_pedestal | 0.0647 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_cold | hold_pedestal_change | 0.0243 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_cold | hold_droop | 0.0018 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_hot | hold_pedestal | 0.064 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_hot | hold_pedestal_change | 0.043 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ff_wcs_hot | hold_droop | 0.0254 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_cold | hold_pedestal | 0.097 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_cold | hold_pedestal_change | 0.0479 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_cold | hold_droop | 0 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_hot | hold_pedestal | 0.115 | at most 0.5 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_hot | hold_pedestal_change | 0.0899 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
+| hold | hold | ss_bcs_hot | hold_droop | 0.0075 | at most 0.098 | met on the schematic | c27a862 with uncommitted changes |
