@@ -49,8 +49,8 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 + v(xfol.z)={level} v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85}
 + v(xfol.t)={0.8*level+0.04} v(xbuf.s)={level+0.85} v(xfol.x)={vdd-0.88} v(xfol.x1)={vdd-0.88}
 + v(xfol.y)=0.76 v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72
-+ v(xbuf.x1)=0.8 v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.s1x)={vdd-0.8} v(xcmp.s2x)=0
-+ v(xcmp.ltail)=1.3 v(xcmp.pa)=0.41 v(xcmp.pb)=0.41 v(xcmp.tail)={level+0.85}
++ v(xbuf.x1)=0.8 v(xcore.xcmp.q)={vdd} v(xcore.xcmp.qb)=0 v(xcore.xcmp.s1x)={vdd-0.8} v(xcore.xcmp.s2x)=0
++ v(xcore.xcmp.ltail)=1.3 v(xcore.xcmp.pa)=0.41 v(xcore.xcmp.pb)=0.41 v(xcore.xcmp.tail)={level+0.85}
 
 .control
 set wr_singlescale

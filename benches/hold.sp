@@ -1,4 +1,5 @@
 * Hold pedestal and droop over the span
+.include ../cells/redac_core.sp
 
 .param level=0.75
 
@@ -26,7 +27,14 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u
 Rchop chop 0 1k
 Rstrobe strobe 0 1k
 Rcmpen cmpen 0 1k
-Xcmp hld fol chop strobe cmpen ibcmp cmpout avdd 0 redac_comparator
+* references for the driver, which idles in reset with RCN held at VREFL
+VRH vrh_src 0 1.25
+RRH vrh_src vrefh 50
+VRL vrl_src 0 0.25
+RRL vrl_src vrefl 50
+RIDLE idle 0 1k
+RRST avdd rst 1k
+Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibcmp cmpout avdd 0 redac_core
 
 * operating point
 * Nodesets from the live state, as in the loop testbenches, with the hold tracking and the
@@ -37,8 +45,8 @@ Xcmp hld fol chop strobe cmpen ibcmp cmpout avdd 0 redac_comparator
 + v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85} v(xfol.t)={0.8*level+0.04}
 + v(xbuf.s)={level+0.85} v(xfol.x)={vdd-0.88} v(xfol.x1)={vdd-0.88} v(xfol.y)=0.76
 + v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72 v(xbuf.x1)=0.8
-+ v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.s1x)={vdd-0.8} v(xcmp.s2x)=0 v(xcmp.ltail)=1.3
-+ v(xcmp.pa)=0.41 v(xcmp.pb)=0.41 v(xcmp.tail)={level+0.85} v(hold)=0 v(xholdup.out)=0
++ v(xcore.xcmp.q)={vdd} v(xcore.xcmp.qb)=0 v(xcore.xcmp.s1x)={vdd-0.8} v(xcore.xcmp.s2x)=0 v(xcore.xcmp.ltail)=1.3
++ v(xcore.xcmp.pa)=0.41 v(xcore.xcmp.pb)=0.41 v(xcore.xcmp.tail)={level+0.85} v(hold)=0 v(xholdup.out)=0
 + v(xholdup.outb)={vdd} v(xholdup.abar)={dvdd} v(xholdup.atrue)=0 v(hold_dv)=0
 + v(xholdbuf.net1)={dvdd} v(xhold.track)={vdd}
 
