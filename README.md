@@ -61,8 +61,9 @@ The function rows and buffer_settling were met on the schematic core and miss on
 |---|---|---|
 | one trim run, schematic core | 151 to 212 s of one core | `signoff sim`, typical, slow_cold and fast_hot, commit 04f6b04 |
 | one convert run, schematic core | 426 to 480 s of one core | `signoff sim`, the same |
-| one convert run, extracted core | 507 s of one core | `signoff sim`, typical, commit 13bcccc |
-| `.ci/run` on a clean clone, 8 cores | about 39 minutes | commit 13bcccc; the comparator bench on the extracted core runs last and sets the end |
+| one trim run, extracted core | 179 to 226 s of one core | the clean-clone run at commit 13bcccc, 27 runs |
+| one convert run, extracted core | 548 to 580 s of one core | the clean-clone run at commit 13bcccc |
+| `.ci/run` on a clean clone, 8 cores | 38 minutes (03:17 to 03:55) | commit 13bcccc, over the 30 minutes aimed at; the comparator bench on the extracted core runs last and sets the end |
 
 ## Sign-off
 
