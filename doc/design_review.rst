@@ -123,8 +123,8 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
    * - R3
      - The CI budget could not hold with the runs above.
      - serious
-     - R1 and R2. The trim bench took 151 to 212 s and the convert bench 426 to 480 s of one core at the three corners.
-     - ``cpu_s`` in each command's log, and the CI time in the README.
+     - R1 and R2. The trim bench took 151 to 212 s and the convert bench 426 to 480 s of one core at the three corners on the schematic core, and 179 to 226 s and 548 to 580 s on the extracted core. A clean-clone run still took 38 minutes, because the comparator bench on the extracted core ends last, so the CI time stays open.
+     - ``cpu_s`` in each command's log, and the CI time in the README (pending row ``ci_runtime``).
    * - R4
      - FOL was 0.59 mV from its final level 250 ns after the end switch opened at slow_cold, slew-limited at 3.5 V/us.
      - serious
