@@ -10,10 +10,26 @@ XSTBN strb STROBE VSS VSS sg13_hv_nmos w=2u l=0.45u
 XSTBP strb STROBE AVDD AVDD sg13_hv_pmos w=4u l=0.45u
 
 * input swap
-XSW1 INP chopb xa VSS sg13_hv_nmos w=1u l=0.45u           ; small, only static charge through it
-XSW2 INN chopb xb VSS sg13_hv_nmos w=1u l=0.45u
-XSW3 INP CHOP xb VSS sg13_hv_nmos w=1u l=0.45u
-XSW4 INN CHOP xa VSS sg13_hv_nmos w=1u l=0.45u
+XSW1 INP straight xa VSS sg13_hv_nmos w=1u l=0.45u        ; small, only static charge through it
+XSW2 INN straight xb VSS sg13_hv_nmos w=1u l=0.45u
+XSW3 INP crossed xb VSS sg13_hv_nmos w=1u l=0.45u
+XSW4 INN crossed xa VSS sg13_hv_nmos w=1u l=0.45u
+
+* swap gates, both off while CMP_EN is low
+* The wiring of xa and xb couples them by about 11 fF. With the switches on in output frames, HLD
+* followed FOL through that path by 0.6% of its swing while the next frame converted.
+XGSP1 straight_p CHOP AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+XGSP2 straight enb straight_p AVDD sg13_hv_pmos w=1u l=0.45u
+XGSN1 straight CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XGSN2 straight enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XGCP1 crossed_p chopb AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+XGCP2 crossed enb crossed_p AVDD sg13_hv_pmos w=1u l=0.45u
+XGCN1 crossed chopb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XGCN2 crossed enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* idle inputs of the pair held at VSS, so that they neither float nor pass FOL on
+XPDA xa enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XPDB xb enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * bias reference and tail, 20 uA
 XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=4u l=2u

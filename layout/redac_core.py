@@ -69,9 +69,9 @@ ACROSS_GAP = 0.9
 # device of the first half (outer to inner) has its partner in the mirrored second half, and the
 # input pair is a cross-coupled quad with a dummy at each end of both rows. A tie stands between
 # the input switches and the SR latch, whose swing coupled 0.26 fF into HLD and FOL beside them.
-COMPARATOR_SHARED_P = ["xchbp", "xenbp", "xstbp", "xo1p", "xo2p", "xmb", "xmen", "xlt"]
+COMPARATOR_SHARED_P = ["xchbp", "xenbp", "xgsp1", "xgsp2", "xgcp1", "xgcp2", "xstbp", "xo1p", "xo2p", "xmb", "xmen", "xlt"]
 COMPARATOR_HALF_P = ["xmt1", "xmt2", "xs1p1", "xs1p2", "xb1p", "xl3", "xl1"]
-COMPARATOR_SHARED_N = ["xchbn", "xenbn", "xstbn", "xo1n", "xo2n", "xmoff"]
+COMPARATOR_SHARED_N = ["xchbn", "xenbn", "xgsn1", "xgsn2", "xgcn1", "xgcn2", "xpda", "xpdb", "xstbn", "xo1n", "xo2n", "xmoff"]
 COMPARATOR_HALF_N = ["xsw1", "xsw3", "TAP", "xs1n1", "xs1n2", "xb1n", "xr1", "xr3", "xl5"]
 PARTNER = {"xmt1": "xmt4", "xmt2": "xmt3", "xs1p1": "xs2p1", "xs1p2": "xs2p2", "xb1p": "xb2p", "xl3": "xl4",
            "xl1": "xl2", "xsw1": "xsw2", "xsw3": "xsw4", "xs1n1": "xs2n1", "xs1n2": "xs2n2", "xb1n": "xb2n",
@@ -87,7 +87,8 @@ CENTRAL_PITCH = 1.0
 # The latch outputs lie between the two supply tracks, so that each has one quiet neighbour of the same length.
 COMPARATOR_ORDER = [("xcmp_s1x", "xcmp_s2x"), "xcmp_q", "xcmp_qb", ("xcmp_opb", "xcmp_onb"), "xcmp_ltail", "xcmp_strb",
                     ("xcmp_l1", "xcmp_l2"), ("xcmp_pb", "xcmp_pa"), "avdd", ("xcmp_op", "xcmp_on"), "vss",
-                    "xcmp_xa", "xcmp_xb", ("hld", "fol"), "xcmp_tail"]
+                    "xcmp_xa", "xcmp_xb", ("hld", "fol"), "xcmp_tail",
+                    "xcmp_straight", "xcmp_crossed", "xcmp_straight_p", "xcmp_crossed_p"]
 PAIR_ORDER = ["xcmp_pb", "xcmp_xa", "xcmp_tail", "xcmp_xb", "xcmp_pa"]
 
 # The latch outputs each reach both halves, so their two tracks change places at the axis.

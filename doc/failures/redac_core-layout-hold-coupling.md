@@ -8,4 +8,10 @@ The comparator's channel carried the HLD and FOL tracks side by side across both
 2. The preamplifier's tail track placed between xa and xb, and HLD and FOL above xa: 1.6 mV with CHOP low and 1.8 mV with CHOP high.
 3. The four tracks also kept 1.5 um from their neighbours: 1.3 mV in both CHOP states, and 1.2 mV from the repeated code in the settle testbench. The comparator then made the same decision at every strobe, because the wider channel moved the balance of the latch outputs.
 
-The first attempt is drawn, because the comparator works with it. The held level still follows FOL by about 0.6% of its swing, so VOUT is off by several LSB while the next frame converts. The rows function_typical, function and buffer_settling stay open with this cause. Turning the input switches off while the comparator is disabled, so that xa and xb float free of HLD and FOL in output frames, is the next step, because the wiring alone cannot bring the coupling below the 0.2 fF that 0.1 LSB needs.
+The first attempt is drawn, because the comparator works with it, and the wiring alone cannot bring the coupling below the 0.2 fF that 0.1 LSB needs.
+
+## Fix
+
+The input switches are now turned off while the comparator is disabled. Their gates come from two NOR gates of CHOP (or its inverse) and the inverted enable, and two small NMOS devices hold xa and xb at VSS in that state, so that the idle pair neither floats nor passes FOL on to HLD. In output frames CMP_EN is low, so the coupling of xa to xb no longer reaches HLD. In a compare frame the switches are on, but by the strobe FOL has come back to within about 1 LSB of the held form, so HLD moves by 0.6% of that difference.
+
+On the extracted core at typical, the settle testbench now settles in 243 and 249 ns (rising and falling), and the convert testbench gives a code error of 1.27 LSB (0.38 LSB at VOUT) with no wrong decision. The new devices stand at the left end of the comparator's rows, so that its mirrored halves keep their places and the latch outputs keep their balance; placed in the halves, they moved the row's ties and every decision at fast_hot came out the same.
