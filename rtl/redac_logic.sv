@@ -26,110 +26,168 @@ module redac_logic (
     localparam int FRACTION = 16;
     localparam int WIDTH = 10 + FRACTION;
     localparam int LAST = 19;
+    localparam int ROWS = 15;
 
     typedef enum logic [1:0] {NORMAL, FIRST, SECOND} mode_t;
 
     logic [4:0] count;
-    logic [WIDTH-1:0] weight [16];
-    logic [8:0] trim_sampled, trim_used;
-    logic [3:0] build_index;
-    logic building;
+    logic [8:0] trim_used;
+    logic [3:0] step;
+    logic building, valid;
+
+    // W14 to W0, in build order: row 0 holds W14 and row 14 holds W0
+    logic [WIDTH-1:0] row [ROWS];
 
     logic [WIDTH-1:0] residue;
     logic [15:0] sar_digits, drive_digits;
-    logic withhold;
+    logic withhold, stale;
     mode_t sar_mode, drive_mode;
     logic order_used;
 
     wire frame_end = count == LAST;
+    wire converting = count < 5'd16;
     wire output_frame = drive_mode != SECOND;
     wire compare_frame = drive_mode == SECOND;
 
-    // weight table: W15 = 512 - 3w/8, then W(i-1) = W(i) q with q = (4096 + 3w) / 8192
-    wire [12:0] ratio = 13'd4096 + 13'(3 * trim_used);
-    wire [WIDTH+12:0] product = weight[build_index + 4'd1] * ratio;
+    // A new word, or a table lost to reset, starts the build again from W15.
+    wire rebuild = trim != trim_used || !(valid || building);
+    wire fresh = valid && !rebuild;
 
+    // READY follows TRIM without a clock, so it is low in the very clock in which TRIM moves.
+    assign ready = valid && trim == trim_used;
+
+    // W15 = 512 - 3w/8
+    function automatic logic [WIDTH-1:0] top_weight(input logic [8:0] word);
+        return (WIDTH'(512) << FRACTION) - (WIDTH'(3 * word) << (FRACTION - 3));
+    endfunction
+
+    // next weight down: W(i-1) = W(i) q with q = (4096 + 3w) / 8192
+    wire [12:0] ratio = 13'd4096 + 13'(3 * trim_used);
+    wire [WIDTH+12:0] product = row[ROWS-1] * ratio;
+    wire [WIDTH-1:0] lower = WIDTH'(product >> 13);
+
+    // weight of the digit decided in this clock, W15 first
+    wire [WIDTH-1:0] compared = count == 5'd0 ? top_weight(trim_used) : row[count[3:0] - 4'd1];
+    wire take = converting && !stale && residue >= compared && !(withhold && count == 5'd0);
+
+    // clock gates
+    // Each enable is latched while CLK is low, so a gated clock never carries a shortened pulse.
+    // The table and the build state take clocks only while the table is built, the converter only
+    // when it loads or keeps a digit, and the frame registers only at the frame edge.
+    logic build_open, convert_open, frame_open;
+    always_latch begin
+        if (!clk) begin
+            build_open = rebuild || building;
+            convert_open = frame_end || take;
+            frame_open = frame_end;
+        end
+    end
+    wire build_clock = clk & build_open;
+    wire convert_clock = clk & convert_open;
+    wire frame_clock = clk & frame_open;
+
+    // build state
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim_sampled <= '0;
-            trim_used <= '0;
-            build_index <= 4'd15;
+            building <= 1'b0;
+            valid <= 1'b0;
+        end else if (rebuild) begin
             building <= 1'b1;
-            ready <= 1'b0;
+            valid <= 1'b0;
+        end else if (building && step == 4'd0) begin
+            building <= 1'b0;
+            valid <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge build_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_used <= '0;
+            step <= '0;
+        end else if (rebuild) begin
+            trim_used <= trim;
+            step <= 4'(ROWS - 1);
         end else begin
-            trim_sampled <= trim;
-            if (trim_sampled != trim_used) begin
-                trim_used <= trim_sampled;
-                build_index <= 4'd15;
-                building <= 1'b1;
-                ready <= 1'b0;
-            end else if (building) begin
-                if (build_index == 4'd0) begin
-                    building <= 1'b0;
-                    ready <= 1'b1;
-                end else begin
-                    build_index <= build_index - 4'd1;
-                end
-            end
+            step <= step - 4'd1;
         end
     end
 
-    // table registers load only while the table is built
-    always_ff @(posedge clk) begin
-        if (building && trim_sampled == trim_used) begin
-            if (build_index == 4'd15)
-                weight[15] <= (WIDTH'(512) << FRACTION) - (WIDTH'(3 * trim_used) << (FRACTION - 3));
-            else
-                weight[build_index] <= WIDTH'(product >> 13);
-        end
+    // The table is a shift register: W15 enters at a rebuild and each step shifts in the next weight down.
+    always_ff @(posedge build_clock) begin
+        row[ROWS-1] <= rebuild ? top_weight(trim) : lower;
+        for (int i = 0; i < ROWS - 1; i++)
+            row[i] <= row[i + 1];
     end
 
-    // frame counter and converter, one digit a clock from W15 down to W0
+    // frame counter and the registers that change mid-frame
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= 5'(LAST);
-            residue <= '0;
-            sar_digits <= '0;
-            drive_digits <= '0;
-            withhold <= 1'b0;
-            sar_mode <= NORMAL;
-            drive_mode <= NORMAL;
-            order_used <= 1'b0;
-            swap <= 1'b0;
-            decision <= 1'b0;
-            done <= 1'b0;
             reset <= 1'b1;
+            stale <= 1'b1;
         end else begin
             count <= frame_end ? 5'd0 : count + 5'd1;
             reset <= frame_end;
 
-            if (frame_end) begin
+            // A frame that meets a rebuild before its last digit is given up.
+            if (frame_end)
+                stale <= !fresh;
+            else if (converting && rebuild)
+                stale <= 1'b1;
+        end
+    end
+
+    // converter, one digit a clock from W15 down to W0
+    always_ff @(posedge convert_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            residue <= '0;
+            sar_digits <= '0;
+        end else if (frame_end) begin
+            // load D = code (1 - 2^-9) + W0/2
+            residue <= (WIDTH'(code) << FRACTION) - (WIDTH'(code) << (FRACTION - 9)) + (row[ROWS-1] >> 1);
+            sar_digits <= '0;
+        end else begin
+            residue <= residue - compared;
+            sar_digits[4'd15 - count[3:0]] <= 1'b1;
+        end
+    end
+
+    // frame edge: hand the digits to the driver, register a compare and choose the next frame's form
+    always_ff @(posedge frame_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            drive_digits <= '0;
+            drive_mode <= NORMAL;
+            sar_mode <= NORMAL;
+            withhold <= 1'b0;
+            order_used <= 1'b0;
+            swap <= 1'b0;
+            decision <= 1'b0;
+            done <= 1'b0;
+        end else begin
+            // A frame converted without a valid table of the present word is driven at VREFL,
+            // and it ends a calibration cycle without a compare.
+            if (stale) begin
+                drive_digits <= '0;
+                drive_mode <= NORMAL;
+            end else begin
                 drive_digits <= sar_digits;
                 drive_mode <= sar_mode;
-                swap <= chop;
-                done <= compare_frame;
-                if (compare_frame)
-                    decision <= comparator ^ swap;
+            end
+            swap <= chop;
+            done <= compare_frame;
+            if (compare_frame)
+                decision <= comparator ^ swap;
 
-                // load D = code (1 - 2^-9) + W0/2
-                residue <= (WIDTH'(code) << FRACTION) - (WIDTH'(code) << (FRACTION - 9)) + (weight[0] >> 1);
-                sar_digits <= '0;
-                if (sar_mode == FIRST) begin
-                    sar_mode <= SECOND;
-                    withhold <= order_used;
-                end else if (calibrate) begin
-                    sar_mode <= FIRST;
-                    order_used <= order;
-                    withhold <= !order;
-                end else begin
-                    sar_mode <= NORMAL;
-                    withhold <= 1'b0;
-                end
-            end else if (count < 5'd16) begin
-                if (residue >= weight[4'd15 - count[3:0]] && !(withhold && count == 5'd0)) begin
-                    residue <= residue - weight[4'd15 - count[3:0]];
-                    sar_digits[4'd15 - count[3:0]] <= 1'b1;
-                end
+            if (sar_mode == FIRST && !stale && fresh) begin
+                sar_mode <= SECOND;
+                withhold <= order_used;
+            end else if (calibrate && fresh) begin
+                sar_mode <= FIRST;
+                order_used <= order;
+                withhold <= !order;
+            end else begin
+                sar_mode <= NORMAL;
+                withhold <= 1'b0;
             end
         end
     end
