@@ -1,0 +1,319 @@
+// Relaxation DAC analog path as real numbers
+`timescale 1ns / 1ps
+
+module redac_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [9:0] code,
+    input  logic [8:0] trim,
+    input  logic       calibrate,
+    input  logic       chop,
+    input  logic       order,
+    output logic       decision,
+    output logic       done,
+    output logic       ready
+);
+
+    localparam int NAMES = 21;
+    localparam int STEPS = 20;
+    localparam real NS = 1e9;
+    localparam real CENTRE = 0.75;
+    localparam real GAUSS = 1e6;
+
+    // block parameters, SI units
+    real period, vrefl, vrefh, tau_high, tau_low, last_digit_s, end_step_high, end_step_low;
+    real cap_coefficient, follower_gain, follower_offset, follower_tau;
+    real hold_pedestal, hold_pedestal_slope, buffer_gain, buffer_offset;
+    real comparator_offset, noise_rcn, noise_follower, noise_buffer, noise_comparator;
+
+    // node voltages
+    real rcn, fol, hld, vout;
+
+    // driver and switch state, as retimed at the rising edge
+    logic drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out, loaded;
+    real opening_ns, last_ns, rise_ns, buffer_noise;
+    integer seed;
+
+    logic drive_enable, drive_data, connect, reset, hold, swap, strobe, compare_enable;
+
+    redac_logic logic_core (
+        .clk, .rst_n, .code, .trim, .calibrate, .chop, .order,
+        .comparator(comparator_out),
+        .drive_enable, .drive_data, .connect, .reset, .hold, .swap, .strobe, .compare_enable,
+        .decision, .done, .ready
+    );
+
+    // names in the order of the values read
+    function automatic string name_of(int index);
+        case (index)
+            0: return "period";
+            1: return "vrefl";
+            2: return "vrefh";
+            3: return "tau_high";
+            4: return "tau_low";
+            5: return "last_digit_s";
+            6: return "end_step_high";
+            7: return "end_step_low";
+            8: return "cap_coefficient";
+            9: return "follower_gain";
+            10: return "follower_offset";
+            11: return "follower_tau";
+            12: return "hold_pedestal";
+            13: return "hold_pedestal_slope";
+            14: return "buffer_gain";
+            15: return "buffer_offset";
+            16: return "comparator_offset";
+            17: return "noise_rcn";
+            18: return "noise_follower";
+            19: return "noise_buffer";
+            20: return "noise_comparator";
+            default: return "";
+        endcase
+    endfunction
+
+    function automatic int index_of(string name);
+        for (int i = 0; i < NAMES; i++)
+            if (name_of(i) == name)
+                return i;
+        return -1;
+    endfunction
+
+    function automatic real gauss();
+        return $dist_normal(seed, 0, GAUSS) / GAUSS;
+    endfunction
+
+    // read the parameter file
+    task automatic load(string path);
+        real values[NAMES];
+        bit seen[NAMES];
+        string line, name_part, value_part, name, extra;
+        real value;
+        int handle, number, cut, equals, index;
+
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "redac_model: cannot open the parameter file '%s'", path);
+        number = 0;
+        while ($fgets(line, handle)) begin
+            number++;
+
+            // strip the comment
+            cut = -1;
+            for (int i = 0; i < line.len(); i++)
+                if (cut < 0 && line[i] == "#")
+                    cut = i;
+            if (cut == 0)
+                line = "";
+            else if (cut > 0)
+                line = line.substr(0, cut - 1);
+            if ($sscanf(line, "%s", name) < 1)
+                continue;
+
+            // split at the one equals sign
+            equals = -1;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "=")
+                    equals = equals < 0 ? i : -2;
+            if (equals <= 0)
+                $fatal(1, "redac_model: %s:%0d is not 'name = value'", path, number);
+            name_part = line.substr(0, equals - 1);
+            value_part = "";
+            if (equals + 1 < line.len())
+                value_part = line.substr(equals + 1, line.len() - 1);
+            if ($sscanf(name_part, "%s %s", name, extra) != 1)
+                $fatal(1, "redac_model: %s:%0d has no single name", path, number);
+            if ($sscanf(value_part, "%f %s", value, extra) != 1 || value != value)
+                $fatal(1, "redac_model: %s:%0d has a garbled value for %s", path, number, name);
+
+            index = index_of(name);
+            if (index < 0)
+                $fatal(1, "redac_model: %s:%0d names the unknown parameter %s", path, number, name);
+            if (seen[index])
+                $fatal(1, "redac_model: %s:%0d sets %s a second time", path, number, name);
+            seen[index] = 1;
+            values[index] = value;
+        end
+        $fclose(handle);
+
+        for (int i = 0; i < NAMES; i++)
+            if (!seen[i])
+                $fatal(1, "redac_model: %s lacks the parameter %s", path, name_of(i));
+
+        period = values[0];
+        vrefl = values[1];
+        vrefh = values[2];
+        tau_high = values[3];
+        tau_low = values[4];
+        last_digit_s = values[5];
+        end_step_high = values[6];
+        end_step_low = values[7];
+        cap_coefficient = values[8];
+        follower_gain = values[9];
+        follower_offset = values[10];
+        follower_tau = values[11];
+        hold_pedestal = values[12];
+        hold_pedestal_slope = values[13];
+        buffer_gain = values[14];
+        buffer_offset = values[15];
+        comparator_offset = values[16];
+        noise_rcn = values[17];
+        noise_follower = values[18];
+        noise_buffer = values[19];
+        noise_comparator = values[20];
+
+        // check what the equations divide by
+        if (!(period > 0 && tau_high > 0 && tau_low > 0 && follower_tau >= 0))
+            $fatal(1, "redac_model: period, tau_high and tau_low must be positive and follower_tau not negative");
+        if (!(last_digit_s * NS > -0.4 * period * NS && last_digit_s * NS < 0.4 * period * NS))
+            $fatal(1, "redac_model: last_digit_s of %g s is not within 0.4 periods", last_digit_s);
+        if (noise_rcn < 0 || noise_follower < 0 || noise_buffer < 0 || noise_comparator < 0)
+            $fatal(1, "redac_model: a noise is negative");
+    endtask
+
+    // follower output after a step h in which its input moved linearly from u0 to u1
+    function automatic real lag(real start, real u0, real u1, real h);
+        real slope, decay;
+        if (follower_tau <= 0)
+            return u1;
+        slope = (u1 - u0) / h;
+        decay = $exp(-h / follower_tau);
+        return u1 - slope * follower_tau + (start - u0 + slope * follower_tau) * decay;
+    endfunction
+
+    // integrate the path up to a time in ns with the switch state held
+    task automatic relax(real stop_ns);
+        real span, h, target, tau, begin_rcn, estimate, moved;
+        int steps;
+        bit moving;
+
+        span = stop_ns - last_ns;
+        if (span <= 0)
+            return;
+        moving = closed && drive_on && !clearing;
+
+        // sub-step only while RCN moves and something bends its path
+        steps = moving && (follower_tau > 0 || cap_coefficient != 0) ? $rtoi($ceil(span / (period * NS / STEPS))) : 1;
+        h = span / steps / NS;
+
+        if (clearing)
+            rcn = vrefl;
+        target = drive_high ? vrefh : vrefl;
+        for (int i = 0; i < steps; i++) begin
+            begin_rcn = rcn;
+            if (moving) begin
+                // take tau at the middle of the step, since C follows the level
+                tau = (drive_high ? tau_high : tau_low) * (1 + cap_coefficient * (rcn - CENTRE));
+                estimate = target + (rcn - target) * $exp(-h / 2 / tau);
+                tau = (drive_high ? tau_high : tau_low) * (1 + cap_coefficient * (estimate - CENTRE));
+                rcn = target + (rcn - target) * $exp(-h / tau);
+            end
+            fol = lag(fol, follower_gain * begin_rcn + follower_offset, follower_gain * rcn + follower_offset, h);
+        end
+        last_ns = stop_ns;
+        if (tracking)
+            hld = fol;
+        vout = buffer_gain * hld + buffer_offset + buffer_noise;
+    endtask
+
+    // catch up to now, opening the end switch on the way if it is due
+    task automatic advance();
+        real now_ns;
+        now_ns = $realtime;
+        if (opening_due && opening_ns <= now_ns) begin
+            relax(opening_ns);
+            rcn += (drive_high ? end_step_high : end_step_low) + noise_rcn * gauss();
+            closed = 0;
+            opening_due = 0;
+        end
+        relax(now_ns);
+    endtask
+
+    initial begin
+        reg [8*1024-1:0] path_bits;
+        string path;
+
+        if (!$value$plusargs("parameters=%s", path_bits))
+            $fatal(1, "redac_model: no +parameters=PATH given");
+        path = $sformatf("%0s", path_bits);
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+        load(path);
+
+        // start from a cleared network with the hold closed
+        rcn = vrefl;
+        fol = follower_gain * rcn + follower_offset;
+        hld = fol;
+        buffer_noise = 0;
+        vout = buffer_gain * hld + buffer_offset;
+        {drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out} = '0;
+        last_ns = $realtime;
+        rise_ns = -1;
+        loaded = 1;
+    end
+
+    // driver and end switch retime at the rising edge
+    always @(posedge clk) begin
+        if (loaded) begin
+            advance();
+            if (rise_ns >= 0 && ($realtime - rise_ns - period * NS > 1e-3 || rise_ns + period * NS - $realtime > 1e-3))
+                $fatal(1, "redac_model: clock period %g ns differs from the parameter's %g ns", $realtime - rise_ns, period * NS);
+            rise_ns = $realtime;
+            drive_on = drive_enable === 1'b1;
+            drive_high = drive_data === 1'b1;
+            if (connect === 1'b1) begin
+                closed = 1;
+                opening_due = 0;
+            end
+        end
+    end
+
+    // keep the nodes current between rising edges
+    always @(negedge clk)
+        if (loaded)
+            advance();
+
+    // The switch opens at the rising edge after CONNECT falls, later by the last digit's own excess.
+    always @(negedge connect)
+        if (loaded && closed) begin
+            advance();
+            opening_ns = (rise_ns >= 0 ? rise_ns : $realtime) + period * NS + last_digit_s * NS;
+            opening_due = 1;
+        end
+
+    always @(reset)
+        if (loaded) begin
+            advance();
+            clearing = reset === 1'b1;
+            if (clearing)
+                rcn = vrefl;
+        end
+
+    // hold tracks while HOLD is low and keeps FOL with its pedestal when it rises
+    always @(hold)
+        if (loaded) begin
+            advance();
+            if (tracking && hold === 1'b1) begin
+                hld = fol + noise_follower * gauss();
+                hld += hold_pedestal + hold_pedestal_slope * hld;
+                buffer_noise = noise_buffer * gauss();
+                vout = buffer_gain * hld + buffer_offset + buffer_noise;
+            end
+            tracking = hold === 1'b0;
+            if (tracking) begin
+                hld = fol;
+                vout = buffer_gain * hld + buffer_offset + buffer_noise;
+            end
+        end
+
+    // comparator with its input swap, latched until the next strobe
+    always @(posedge strobe)
+        if (loaded) begin
+            real sensed;
+            advance();
+            sensed = hld - (fol + noise_follower * gauss());
+            if (swap === 1'b1)
+                sensed = -sensed;
+            comparator_out = sensed + comparator_offset + noise_comparator * gauss() > 0;
+        end
+
+endmodule
