@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test pytest signoff crossings clean gds picture
+.PHONY: all rtl convert test pytest signoff crossings clean gds picture datasheet
 
 all: rtl convert
 
@@ -30,6 +30,10 @@ picture: doc/redac_core_layout.png
 
 doc/redac_core_layout.png: build/layout/redac_core.gds layout/render.py
 	$(LAYOUT_PYTHON) layout/render.py
+
+# draw the datasheet's curves from the run folders that `make signoff` leaves
+datasheet: picture
+	$(PYTHON) -m redac.plots
 
 pytest:
 	$(PYTHON) -m pytest tests -q

@@ -14,7 +14,7 @@ module redac_model (
     output logic       ready
 );
 
-    localparam int NAMES = 21;
+    localparam int NAMES = 22;
     localparam int STEPS = 20;
     localparam real NS = 1e9;
     localparam real CENTRE = 0.75;
@@ -24,14 +24,15 @@ module redac_model (
     real period, vrefl, vrefh, tau_high, tau_low, last_digit_s, end_step_high, end_step_low;
     real cap_coefficient, follower_gain, follower_offset, follower_tau;
     real hold_pedestal, hold_pedestal_slope, buffer_gain, buffer_offset;
-    real comparator_offset, noise_rcn, noise_follower, noise_buffer, noise_comparator;
+    real comparator_offset, noise_rcn, noise_follower, noise_buffer, noise_comparator, edge_skew_s;
 
     // node voltages
     real rcn, fol, hld, vout;
 
     // driver and switch state, as retimed at the rising edge
     logic drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out, loaded;
-    real opening_ns, last_ns, rise_ns, buffer_noise;
+    logic change_due, change_high;
+    real opening_ns, change_ns, last_ns, rise_ns, buffer_noise;
     integer seed;
 
     logic drive_enable, drive_data, connect, reset, hold, swap, strobe, compare_enable;
@@ -67,6 +68,7 @@ module redac_model (
             18: return "noise_follower";
             19: return "noise_buffer";
             20: return "noise_comparator";
+            21: return "edge_skew_s";
             default: return "";
         endcase
     endfunction
@@ -160,12 +162,15 @@ module redac_model (
         noise_follower = values[18];
         noise_buffer = values[19];
         noise_comparator = values[20];
+        edge_skew_s = values[21];
 
         // check what the equations divide by
         if (!(period > 0 && tau_high > 0 && tau_low > 0 && follower_tau >= 0))
             $fatal(1, "redac_model: period, tau_high and tau_low must be positive and follower_tau not negative");
         if (!(last_digit_s * NS > -0.4 * period * NS && last_digit_s * NS < 0.4 * period * NS))
             $fatal(1, "redac_model: last_digit_s of %g s is not within 0.4 periods", last_digit_s);
+        if (!(edge_skew_s * NS > -0.4 * period * NS && edge_skew_s * NS < 0.4 * period * NS))
+            $fatal(1, "redac_model: edge_skew_s of %g s is not within 0.4 periods", edge_skew_s);
         if (noise_rcn < 0 || noise_follower < 0 || noise_buffer < 0 || noise_comparator < 0)
             $fatal(1, "redac_model: a noise is negative");
     endtask
@@ -215,15 +220,25 @@ module redac_model (
         vout = buffer_gain * hld + buffer_offset + buffer_noise;
     endtask
 
-    // catch up to now, opening the end switch on the way if it is due
+    // catch up to now, switching DRV and opening the end switch on the way when they are due
     task automatic advance();
         real now_ns;
         now_ns = $realtime;
+        if (change_due && change_ns <= now_ns && !(opening_due && opening_ns < change_ns)) begin
+            relax(change_ns);
+            drive_high = change_high;
+            change_due = 0;
+        end
         if (opening_due && opening_ns <= now_ns) begin
             relax(opening_ns);
             rcn += (drive_high ? end_step_high : end_step_low) + noise_rcn * gauss();
             closed = 0;
             opening_due = 0;
+        end
+        if (change_due && change_ns <= now_ns) begin
+            relax(change_ns);
+            drive_high = change_high;
+            change_due = 0;
         end
         relax(now_ns);
     endtask
@@ -245,7 +260,7 @@ module redac_model (
         hld = fol;
         buffer_noise = 0;
         vout = buffer_gain * hld + buffer_offset;
-        {drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out} = '0;
+        {drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out, change_due, change_high} = '0;
         last_ns = $realtime;
         rise_ns = -1;
         loaded = 1;
@@ -259,7 +274,8 @@ module redac_model (
                 $fatal(1, "redac_model: clock period %g ns differs from the parameter's %g ns", $realtime - rise_ns, period * NS);
             rise_ns = $realtime;
             drive_on = drive_enable === 1'b1;
-            drive_high = drive_data === 1'b1;
+            if (!change_due)
+                drive_high = drive_data === 1'b1;
             if (connect === 1'b1) begin
                 closed = 1;
                 opening_due = 0;
@@ -271,6 +287,15 @@ module redac_model (
     always @(negedge clk)
         if (loaded)
             advance();
+
+    // DRV rises later than it falls by edge_skew_s, split about the rising edge that retimes the digit.
+    always @(drive_data)
+        if (loaded && rise_ns >= 0) begin
+            advance();
+            change_high = drive_data === 1'b1;
+            change_ns = rise_ns + period * NS + (change_high ? 0.5 : -0.5) * edge_skew_s * NS;
+            change_due = 1;
+        end
 
     // The switch opens at the rising edge after CONNECT falls, later by the last digit's own excess.
     always @(negedge connect)

@@ -1,15 +1,17 @@
-"""Trim bench: the calibration cycle on transistors at the corner's word."""
+"""Trim bench: the searched word's calibration cycle on transistors"""
 
+import os
 import re
 import sys
 
 import numpy as np
 
-from redac import arith, top
+from redac import arith, modelsim, pair, top
 from redac import tau as taufit
 from redac.top import PERIOD, READ_FOL, Frame, frame_start
 
 NOMINAL_TAU = 193e-9
+SEED = 1
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(\w+?)_mismatch\s*$", re.IGNORECASE)
 STATISTICAL = re.compile(r"_mismatch|_stat\b|_mm\b|mc_(mm|pr)_switch", re.IGNORECASE)
 
@@ -101,27 +103,77 @@ def va_vb(fol):
     return first, second, abs(first - second) * 1e3
 
 
+def is_sample(text):
+    """A mismatch sample's header loads the kit's mismatch sections."""
+    return any(MISMATCH_SECTION.match(line.strip()) for line in text.splitlines())
+
+
+def model_error(model_levels, transistor_levels):
+    """Worst distance in LSB between the model's and the transistors' FOL of the two forms."""
+    pairs = list(zip(model_levels, transistor_levels, strict=True))
+    if len(pairs) != 2 or not all(np.isfinite(pair).all() for pair in pairs):
+        raise ValueError(f"FOL of both forms is needed from both, not {model_levels!r} and {transistor_levels!r}")
+    return max(abs(model - transistor) for model, transistor in pairs) / arith.LSB
+
+
+def corner_parameters(environment, measure, write, temperature):
+    """Block parameters of the corner's nominal part (measure drops the mismatch sections), written with noise and without."""
+    print(f"measuring the blocks of the nominal part at {temperature:g} C, {environment.avdd:.2f} V", flush=True)
+    parameters = measure(environment, temperature, environment.avdd, parts="rc")
+    files = environment.folder / "trim.params", environment.folder / "trim_silent.params"
+    write(files[0], parameters)
+    write(files[1], modelsim.silent(parameters))
+    print(f"tau_high_ns = {parameters['tau_high'] * 1e9:.4f}")
+    print(f"tau_low_ns = {parameters['tau_low'] * 1e9:.4f}")
+    return files
+
+
 def main():
+    start = modelsim.cpu_seconds()
     environment = top.Environment.from_signoff()
-    tau, word = corner_word(environment)
-    print(f"tau_ns = {tau * 1e9:.3f}")
-    print(f"word = {word}")
-    print("note: the word is the nearest to exp(-T/tau) of the nominal core, not yet the word of the radix search on the model")
 
-    # run to the end of the frame that drives the second form
-    code, frames = schedule(word)
+    # redac.parameters takes nominal_header from this module, so it is imported only here
+    from redac import parameters
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"error: SIGNOFF_TEMP does not give the corner's temperature: {error!r}") from None
+    sample = is_sample(environment.header.read_text())
+
+    # Search the corner's word on the model with the nominal part's parameters. The blocks are measured at the
+    # corner's own temperature, where the transistors below convert the calibration code, so that the word and
+    # the model are judged at the point where they were found.
+    model = modelsim.Model(environment.folder)
+    try:
+        files = corner_parameters(environment, parameters.measure, parameters.write, temperature)
+        word, words = model.search(files[0], SEED)
+    except (modelsim.ModelError, ValueError, OSError) as error:
+        raise SystemExit(f"error: {error}") from None
+    print(f"note: the four passes found the words {', '.join(str(each) for each in words)}")
+    print(f"word = {word}", flush=True)
+
+    # Convert both forms on the core. The logic's part is exact arithmetic, and the whole macro with
+    # its logic in d_cosim took four times as long for FOL levels within 0.07 mV of these.
+    code = arith.calibration_code(word)
     print(f"calibration_code = {code}")
-    stop = frame_start(3) + READ_FOL + PERIOD / 2
-    log, data = top.run(environment, top.deck(environment, frames, word, stop, ["v(xtop.fol)", "v(READY)"]))
-    time, waves = top.columns(data, ["fol", "ready"])
-    if top.sample(time, waves["ready"], frame_start(1)) < environment.dvdd / 2:
-        raise SystemExit("error: READY is still low when the first code is sampled")
-
-    fol, _ = top.readings(time, waves)
-    first, second, difference = va_vb(fol)
+    try:
+        first, second = pair.convert(environment, environment.header, code, word)
+    except ValueError as error:
+        raise SystemExit(f"error: {error}") from None
+    difference = abs(first - second) * 1e3
     print(f"fol: code {code} withheld at {first:.6f} V, normal at {second:.6f} V")
     print(f"va_vb_mv = {difference:.4f}")
-    print(f"cpu_s = {top.cpu_seconds():.1f}")
+
+    # The transistors make no noise in a transient, so the model is compared with its noise off.
+    if not sample:
+        try:
+            _, model_first, model_second = model.cycle(files[1], word, code, chop=0, order=0, seed=SEED)
+            error = model_error((model_first, model_second), (first, second))
+        except (modelsim.ModelError, ValueError) as failure:
+            raise SystemExit(f"error: {failure}") from None
+        print(f"model fol: code {code} withheld at {model_first:.6f} V, normal at {model_second:.6f} V")
+        print(f"model_error_lsb = {error:.4f}")
+    print(f"cpu_s = {modelsim.cpu_seconds() - start:.1f}")
     return 0
 
 
