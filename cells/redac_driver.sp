@@ -101,13 +101,16 @@ XCNQBN cn_qb cn_sb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XCNQBP cn_qb cn_sb AVDD AVDD sg13_hv_pmos w=2u l=0.45u
 
 * high-side gate, EN and D
+* Both switches are NMOS, so XSWH conducts only once its gate is about 1 V above the low side's
+* threshold. With equal gate edges DRV rose 0.35 ns later than it fell and the end switch opened
+* 0.2 ns early, which cost 1.2 LSB of DNL. The slow edges below bring both within 0.17 and 0.03 ns.
 XHNRP1 hi_x en_qb AVDD AVDD sg13_hv_pmos w=4u l=0.45u         ; series pull-up, four times the pull-down
 XHNRP2 hi_a dh_qb hi_x AVDD sg13_hv_pmos w=4u l=0.45u
 XHNRN1 hi_a en_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XHNRN2 hi_a dh_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XHI1N hi_b hi_a VSS VSS sg13_hv_nmos w=4u l=0.45u
 XHI1P hi_b hi_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
-XHI2N gate_hi hi_b VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4    ; fast edges into the 80 um switch
+XHI2N gate_hi hi_b VSS VSS sg13_hv_nmos w=4u l=0.45u          ; slow fall, so XSWH lets go as late as XSWL takes over
 XHI2P gate_hi hi_b AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=8
 
 * low-side gate, EN and not D
@@ -118,7 +121,7 @@ XLNRN2 lo_a dl_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLO1N lo_b lo_a VSS VSS sg13_hv_nmos w=4u l=0.45u
 XLO1P lo_b lo_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
 XLO2N gate_lo lo_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2     ; smaller, for the 48 um switch
-XLO2P gate_lo lo_b AVDD AVDD sg13_hv_pmos w=20u l=0.45u ng=4
+XLO2P gate_lo lo_b AVDD AVDD sg13_hv_pmos w=5u l=0.45u         ; slow rise, XSWL turns on 1 V below XSWH
 
 * end switch drive, the same gate and stage count as the reference switches
 XENRP1 end_x cn_qb AVDD AVDD sg13_hv_pmos w=4u l=0.45u
@@ -126,8 +129,8 @@ XENRP2 end_a VSS end_x AVDD sg13_hv_pmos w=4u l=0.45u
 XENRN1 end_a cn_qb VSS VSS sg13_hv_nmos w=1u l=0.45u
 XENRN2 end_a VSS VSS VSS sg13_hv_nmos w=1u l=0.45u
 XEN1N end_b end_a VSS VSS sg13_hv_nmos w=4u l=0.45u
-XEN1P end_b end_a AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=2
-XEN2N END end_b VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4       ; the same stage as gate_hi, so END keeps its timing
+XEN1P end_b end_a AVDD AVDD sg13_hv_pmos w=5u l=0.45u          ; delays the opening to the digits' mean edge
+XEN2N END end_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 XEN2P END end_b AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=8
 
 * reference switches
