@@ -51,6 +51,8 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 + v(xfol.y)=0.76 v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72
 + v(xbuf.x1)=0.8 v(xcore.xcmp.q)={vdd} v(xcore.xcmp.qb)=0 v(xcore.xcmp.s1x)={vdd-0.8} v(xcore.xcmp.s2x)=0
 + v(xcore.xcmp.ltail)=1.3 v(xcore.xcmp.pa)=0.41 v(xcore.xcmp.pb)=0.41 v(xcore.xcmp.tail)={level+0.85}
++ v(xcore.xcmp.xa)={level} v(xcore.xcmp.xb)={level} v(xcore.xcmp.straight)={vdd} v(xcore.xcmp.straight_p)={vdd}
++ v(xcore.xcmp.crossed)=0 v(xcore.xcmp.crossed_p)=0
 
 .control
 set wr_singlescale

@@ -185,10 +185,13 @@ def main():
     WORK.mkdir(parents=True)
     make = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
             f"NUM_CORES={NUM_CORES}"]
+    # A make that started signoff hands its -j and -k down through MAKEFLAGS. The stock flow's
+    # stages then race for files that one rule writes beside its target, so they are dropped here.
+    flow_environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     for stage in STAGES:
         print(f"running the flow's {stage} stage", flush=True)
         begun = time.monotonic()
-        run([*make, stage], WORK / f"{stage}.log", cwd=WORK)
+        run([*make, stage], WORK / f"{stage}.log", cwd=WORK, env=flow_environment)
         print(f"{stage} took {time.monotonic() - begun:.0f} s", flush=True)
     flow_seconds = time.monotonic() - started
 
