@@ -143,7 +143,7 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
    * - R7
      - Tau mismatch of about 0.3% (1 sigma) spreads V_A - V_B past the limit with one word per corner.
      - serious
-     - R falls and C rises by four (48 kOhm, 4.1 pF), with about ten times the resistor area, and the switches widen with them. Over 12 seeds at typical, RC matches to 0.068%. The trim bench takes one word per corner from the nominal core.
+     - R falls and C rises by four (48 kOhm, 4.1 pF), with about ten times the resistor area, and the switches widen with them. Over 12 seeds at typical, RC matches to 0.068%. The trim bench searches one word per corner on the model of the nominal part.
      - The note on tau mismatch. Bench ``trim`` (row ``va_vb``), which prints the same word in every sample of a corner.
    * - R8
      - The comparator's offset before chopping was a hand estimate.
@@ -159,11 +159,11 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
      - The last-digit fix rests on the bodies of the rppd sections nearer DRV, which LVS does not compare.
      - serious
      - The sections are drawn in an NWell tied to DRV, and the extraction keeps three terminals for each rppd, with the body on DRV for the nine sections in the well and on VSS for the rest, as in the schematic (read in the extracted netlist). The end switch's own strip capacitance lengthened the last digit on the extracted core, so the split of the well was moved by 5.1 um.
-     - Bench ``end_charge`` on the extracted core (row ``last_digit``).
+     - Bench ``end_charge`` on the extracted core (row ``last_digit``). Since the driver's edges were made to meet, that bench's single-digit reference is no longer fair and the row is pending; the model's fit against the mean edge gives -96 to +11 ps.
    * - R11
      - At slow_cold the loop benches ran on a transient operating point.
      - minor
-     - Nodesets from a known state. Every corner now converges to a DC operating point, within 1.3 uV of the transient one on FOL.
+     - Nodesets from a known state. Every corner converged to a DC operating point, within 1.3 uV of the transient one on FOL. Since the comparator's input switches are gated, ``follower_loop`` at slow_cold again falls back to the transient operating point at 0.75 and 1.3 V, and signoff notes it.
      - The logs of ``follower_loop``, ``buffer_loop`` and ``hold``.
    * - R12
      - The settling figure started at the hold opening, 200 to 300 ns after the step reached the buffer.
@@ -186,25 +186,25 @@ Review of the plan for corners, layout, model and logic
    * - 14
      - One word per corner leaves va_vb to the tau mismatch, about 0.3% (1 sigma) in the first network.
      - serious
-     - The trim bench checks one word per corner on all 8 samples, and the network is sized for 0.068% (R7).
-     - Bench ``trim`` (row ``va_vb``). The word does not come from the search yet, so the row is pending.
+     - The trim bench searches one word per corner on the model with the nominal part's parameters and checks it on all 8 samples, and the network is sized for 0.068% (R7).
+     - Bench ``trim`` (row ``va_vb``). The nominal parts read 0.007 to 0.40 mV, but the kit draws each resistor's mismatch about one sigma off zero, so the samples sit 0.5 to 0.8 mV higher and the row is pending with that cause.
    * - 15
      - A model fitted to the run it is compared with agrees by construction.
      - serious
-     - The model takes its parameters from the block simulations of the nominal part, and nothing is fitted to the transistor run.
-     - Pending with the model (row ``model_agreement``).
+     - The model takes its parameters from the block simulations of the nominal part, and nothing is fitted to the transistor run. The model also carries the skew between DRV's edges, without which it missed by 0.52 LSB.
+     - Row ``model_agreement`` on bench ``trim``, 0.10 to 0.14 LSB.
    * - 16
      - A TRIM change in clock 18 or 19 is sampled while READY is still high.
      - serious
-     - READY falls from the clock in which TRIM differs from the table's word.
-     - Pending with the logic bench (row ``logic_bench``).
+     - READY falls in the clock in which TRIM differs from the table's word, without a register in between, and a frame that starts without a valid table is driven at VREFL and starts no calibration.
+     - Bench ``logic`` (row ``logic_bench``), which changes TRIM in every clock of a frame.
    * - 17
      - A fault in a drawn child's schematic fails LVS, which is a crash and no catch.
      - minor
-     - The fault that moves a model figure patches a block still simulated from its schematic.
-     - Pending with that fault.
+     - The fault that moves a model figure patches a block still simulated from its schematic: the follower's tail device typed at a tenth of its width.
+     - The ``[[fault]]`` on row ``inl_temperature`` (INL 8.0 LSB at typical with the fault).
    * - 18
      - The 4-minute trim run was proven on a shorter bench.
      - minor
-     - R1 and R2 on the bench itself.
+     - The trim bench measures only the RC path's parameters and converts the calibration code on the core, driven at the logic's edges, instead of the whole macro with the logic in d_cosim. One run takes 80 to 100 s of one core.
      - ``cpu_s`` of every trim run, and the CI time in the README.

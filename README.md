@@ -22,48 +22,51 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 13bcccc (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME), unless a row names another run. In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
+Every figure below comes from the clean-clone run of `.ci/run` at commit 51718dc (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
 
-| row | limit | worst | bench | core | status |
+| row | limit | worst | bench | source | status |
 |---|---|---|---|---|---|
-| tau_drift (redac_core.toml), RC with driver, -40 to 105 C, 3.0 and 3.6 V | at most 0.8% | 0.48% (fast_hot, 3.0 V) | rc | extracted | met |
-| tau_drift (redac.toml), the same | at most 0.8% | 0.48% (fast_hot, 3.0 V) | rc | extracted | met |
-| function_typical: code error against the endpoint line | at most 2 LSB | 4.55 LSB (typical) | convert | extracted | open |
-| function: the same at every corner | at most 3 LSB | 4.64 LSB (slow_cold) | convert | extracted | open |
-| function_decisions: pair 8 LSB apart, both CHOP states | 0 errors | 0 | convert | extracted | met |
-| va_vb: \|V_A - V_B\|, 8 mismatch samples a corner | at most 0.98 mV | 2.13 mV (fast_hot, sample 1) | trim | extracted | open: the word is not yet the search's |
-| buffer_settling | at most 1000 ns | no value, VOUT ends 5.8 mV from the repeated code | settle | extracted | open |
-| follower_stability: phase margin | at least 60 degrees | 62.7 degrees (fast_hot) | follower_loop | extracted comparator | met |
-| buffer_stability: phase margin | at least 60 degrees | 69.8 degrees (fast_hot) | buffer_loop | schematic | met |
+| tau_drift (redac_core.toml), -40 to 105 C, 3.0 and 3.6 V | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core alone | met |
+| tau_drift (redac.toml) | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core | met |
+| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 1.568 mV (fast_hot, sample 5); 0.673 and 0.621 mV at typical and slow_cold | trim | extracted core | open: the kit's resistor mismatch is drawn one sigma off zero |
+| model_agreement | at most 0.5 LSB | 0.140 LSB (slow_cold) | trim | model against extracted core | met |
+| inl_temperature | at most 3 LSB | 2.68 LSB (fast_hot) | model | model | met |
+| dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.893 LSB (typical) | model | model | met |
+| sndr, 5.0 kHz, 27 C | at least 56 dB | 55.04 dB (slow_cold) | model | model | open |
+| inl_temperature_stretch | at most 1 LSB | 2.68 LSB | model | model | stretch, missed |
+| dnl_temperature_stretch | at most 0.9 LSB | 3.27 LSB (fast_hot) | model | model | stretch, missed |
+| buffer_settling | at most 1000 ns | 312 ns (slow_cold) | settle | extracted core | met |
+| power, typical, comparator idle | at most 450 uW | 370.4 uW, logic from OpenSTA | power | extracted core and synthesised logic | met |
+| function_typical | at most 2 LSB | 0.69 LSB | convert | extracted core | met |
+| function | at most 3 LSB | 1.33 LSB (fast_hot) | convert | extracted core | met |
+| function_decisions | 0 errors | 0 | convert | extracted core | met |
+| follower_stability | at least 60 degrees | 62.7 degrees (fast_hot) | follower_loop | extracted comparator | met |
+| buffer_stability | at least 60 degrees | 69.8 degrees (fast_hot) | buffer_loop | schematic | met |
 | bias_startup | at most 10 us | 0.21 us | startup | schematic | met |
-| power, typical, comparator idle | at most 450 uW | 381.7 uW (with a logic estimate of 60 uW) | power | extracted | met, logic estimated |
-| end_charge (project) | at most 0.3 mV | 0.124 mV (slow_cold) | end_charge | extracted | met |
-| last_digit (project) | at most 50 ps | 25.5 ps (fast_hot) | end_charge | extracted | met |
-| rcn_nonlinear_cap (project), end switch closed | at most 0.5% | 0.48% (fast_hot) | rcn_cap | schematic of the RC network | met |
-| end_switch_change (project), over 0.25 to 1.25 V | at most 25 Ohm | 15.5 Ohm (slow_cold) | rcn_cap | schematic of the RC network | met |
-| comparator_offset (project), 3 sigma, 8 samples | within 5 mV | -16.0 mV (typical) | comparator_offset | extracted | open |
-| comparator_decision (project) | at most 30 ns | 2.82 ns (slow_cold) | comparator | extracted | met |
-| comparator_kickback (project) | at most 0.1 mV | 0.091 mV (fast_hot) | comparator | extracted | met |
-| comparator_overdrive (project), 0.5 mV | 0 errors | 1 (fast_hot) | comparator | extracted | open |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | RTL with the model | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, no violation | 9.64 ns, 0.070 ns, 0 | flow | routed logic | met |
+| end_charge (project) | at most 0.3 mV | 0.065 mV (slow_cold) | end_charge | extracted core | met |
+| last_digit (project) | at most 50 ps | 164 ps (fast_hot) | end_charge | extracted core | open: single-pulse reference |
+| rcn_nonlinear_cap (project) | at most 0.5% | 0.481% (fast_hot) | rcn_cap | schematic of the RC network | met |
+| end_switch_change (project) | at most 25 Ohm | 15.5 Ohm (slow_cold) | rcn_cap | schematic of the RC network | met |
+| comparator_offset (project), 3 sigma | within 5 mV | -17.5 mV (typical) | comparator_offset | extracted core | open |
+| comparator_decision (project) | at most 30 ns | 3.00 ns (slow_cold) | comparator | extracted core | met |
+| comparator_kickback (project) | at most 0.1 mV | 0.111 mV (fast_hot) | comparator | extracted core | open |
+| comparator_overdrive (project) | 0 errors | 0 | comparator | extracted core | met |
 | level_delay (project) | at most 20 ns | 1.03 ns (slow_cold) | levels | schematic | met |
-| follower_settling (project), 250 ns after the end switch opens | at most 0.1 mV | 0.059 mV (slow_cold) | follower_settle | extracted | met |
-| follower_loop_gain (project), 0.2 to 1.3 V | at least 80 dB | 65.8 dB (fast_hot, 0.2 V) | follower_loop | schematic | open |
-| buffer_loop_gain (project), 0.25 to 1.25 V | at least 80 dB | 72.5 dB (fast_hot, 0.25 V) | buffer_loop | schematic | open |
-| hold_pedestal (project) | at most 0.5 mV | 0.080 mV (slow_cold) | hold | schematic | met |
-| hold_pedestal_change (project) | at most 0.098 mV | 0.055 mV (fast_hot) | hold | schematic | met |
-| hold_droop (project), 2 us | at most 0.098 mV | 0.030 mV (fast_hot) | hold | schematic | met |
+| follower_settling (project) | at most 0.1 mV | 0.078 mV (slow_cold) | follower_settle | extracted core | met |
+| follower_loop_gain (project) | at least 80 dB | 65.8 dB (fast_hot, 0.2 V) | follower_loop | schematic | open |
+| buffer_loop_gain (project) | at least 80 dB | 72.5 dB (fast_hot, 0.25 V) | buffer_loop | schematic | open |
+| hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.067, 0.046, 0.059 mV | hold | schematic | met |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 411.2 um (doc/redac_core_layout.png). Its extraction keeps the body terminals of the rppd sections in the well on DRV, and its capacitance on RCN is 4.400 pF against 4.351 pF on the schematic (typical, 27 C, an AC deck outside CI).
-
-The function rows and buffer_settling were met on the schematic core and miss on the extracted one. There the held level on HLD follows FOL by about 0.6% of its swing through the comparator's input wiring, so VOUT moves while the next frame converts, and FOL itself stays within 1.3 LSB of the line. The note on the held level coupled to FOL has the three layout attempts. INL, DNL and SNDR come from the real-number model, and the logic's own bench and flow, which are not built yet. `signoff/pending` lists every open row with its figure. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md).
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The words that the search found are 270, 425 and 88 at typical, slow_cold and fast_hot. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature) and the layout fault (LVS). `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md), on the schematic core of commit 18576bb; those runs were not repeated on the circuits of this commit.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
-| one trim run, schematic core | 151 to 212 s of one core | `signoff sim`, typical, slow_cold and fast_hot, commit 04f6b04 |
-| one convert run, schematic core | 426 to 480 s of one core | `signoff sim`, the same |
-| one trim run, extracted core | 179 to 226 s of one core | the clean-clone run at commit 13bcccc, 27 runs |
-| one convert run, extracted core | 548 to 580 s of one core | the clean-clone run at commit 13bcccc |
-| `.ci/run` on a clean clone, 8 cores | 38 minutes (03:17 to 03:55) | commit 13bcccc, over the 30 minutes aimed at; the comparator bench on the extracted core runs last and sets the end |
+| one trim run | 69 to 80 s of one core | the clean-clone run at commit 51718dc, 27 runs |
+| one convert run, whole macro | about 600 to 650 s of one core | `signoff sim`, the three corners, commit 9d613e5 |
+| one model run, nine points | 479 to 485 s of one core | `signoff sim`, the three corners, commit 4e64a8a |
+| `.ci/run` on a clean clone, 8 cores | CI_TIME | commit 51718dc |
 
 ## Sign-off
 
@@ -71,12 +74,14 @@ The project is signed off by `signoff`, the sign-off command installed on this m
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog and `signoff` installed:
+Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python as `$PYTHON_EXE`, and `signoff` installed. The Python packages that the project imports (NumPy, pytest, cocotb for the model runs and Matplotlib for the curves) are listed in `requirements.txt`:
 
 | command | what it does |
 |---|---|
 | `make` | compiles the logic and runs the whole macro on transistors at the typical corner (bench `convert`), printing the codes that it converted |
 | `make test` | runs the measurement tests, draws the core, and runs `signoff run` on both configurations in `signoff/` at once |
+
+`python3 -m redac.calibrate --parameters FILE` runs the trim procedure on the real-number model with a parameter file that the model or trim bench wrote, and prints the word to store. `make datasheet` draws the datasheet's curves (doc/datasheet.md) from the run folders that `make signoff` leaves.
 
 Other targets are `make gds` (draws the core into `build/layout/redac_core.gds` with KLayout's Python, `$PYTHON_EXE` where it is set), `make picture` (renders `doc/redac_core_layout.png` from that GDS) and `make crossings` (runs each block's shortest bench at the crossings of the ranges, outside CI, and writes `doc/crossings.md`). `.ci/run` installs the Python packages that the project imports into a virtual environment in `build/`, builds the logic and the layout, runs `make test` and prints `signoff/pending`. While you work on one block, run one bench at one corner, for example `signoff sim signoff/redac.toml rc --corner typical`.
 
@@ -117,10 +122,12 @@ A code sampled at the start of frame n is converted to digits during frame n, dr
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `redac_core.sp` (the drawn core) and `redac_top.sp` assemble them |
 | `rtl/` | `redac_logic.sv`, the logic |
-| `benches/` | ngspice decks, one a bench |
+| `model/` | `redac_model.sv`, the analog path as real numbers around the logic, for Icarus |
+| `flow/` | the configuration and scripts of the stock OpenROAD flow for the logic |
+| `benches/` | ngspice decks, one a bench, and the logic's SystemVerilog testbenches |
 | `layout/` | `redac_core.py`, which draws the core from the kit's PCells, and `render.py`, which pictures it |
-| `redac/` | the measurements and the command benches (trim, convert, power), in Python, and the crossings script |
+| `redac/` | the measurements, the command benches (trim, convert, model, logic, flow, power), the trim procedure and its cocotb interface, the datasheet's curves and the crossings script, in Python |
 | `crossings/` | the configuration of the crossing corners, for `make crossings` |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the crossings table, the picture of the layout and the notes on design failures |
+| `doc/` | the datasheet and its curves, the design review, the crossings table and the notes on design failures |

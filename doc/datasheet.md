@@ -1,0 +1,96 @@
+# Relaxation DAC macro
+
+The macro is a 10-bit serial relaxation DAC for IHP SG13G2. It converts a code into a voltage between VREFL (0.25 V) and VREFH (1.25 V) once every 20 clocks of a 10 MHz clock, so the output updates at 500 kS/s. It sets the baseband DC-offset correction of a low-IF receiver, where its INL over temperature after a single trim at 27 C is the figure that matters.
+
+A three-state driver switches one end of a resistor pair to VREFH or VREFL, or leaves it open, and the pair charges a 4.1 pF cap_cmim capacitor LSB first, one digit a clock over 16 clocks. The radix of this network, r = exp(T/tau), is about 1.67 and not 2, so the logic rewrites each binary code as 16 digits of radix r from a table of digit weights. A 9-bit trim word sets that table. You find the word once, at 27 C, with the trim procedure below, and the resistor pair's temperature coefficients cancel so that tau and with it the word hold from -40 to 105 C. A unity-gain follower isolates the RC node, a hold capacitor and a two-stage Miller buffer drive VOUT, and a chopped comparator compares two forms of one code during the trim.
+
+The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic from DVDD of 1.08 to 1.32 V on sg13g2_stdcell.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | logic supply |
+| VSS | supply | 0 V | ground of both supplies |
+| VREFH, VREFL | input | 1.25 V, 0.25 V | references; drive them from a source of at most 100 Ohm, because its resistance adds to the driver's |
+| VOUT | output | 0.25 to 1.25 V | buffered output, for a load of 2 pF |
+| CLK | input | DVDD | 10 MHz clock |
+| RST_N | input | DVDD | asynchronous reset, active low |
+| CODE[9:0] | input | DVDD | code, sampled at the rising edge that starts a frame |
+| TRIM[8:0] | input | DVDD | trim word w, which sets q = exp(-T/tau) = (4096 + 3w)/8192 |
+| CALIBRATE | input | DVDD | starts a calibration cycle of two frames at the next frame edge |
+| CHOP | input | DVDD | swaps the comparator's inputs from the next frame |
+| ORDER | input | DVDD | 0 holds the form with digit 15 withheld first, 1 holds the normal form first |
+| DECISION | output | DVDD | 1 when the held form was the higher one, with the CHOP swap undone |
+| DONE | output | DVDD | high for one frame after a compare, while DECISION is new |
+| READY | output | DVDD | high while the weight table of the present TRIM is valid |
+
+## Timing
+
+A frame is 20 clocks. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge and the opening of the end switch come from one register.
+
+| clock | driver | end switch | RC reset | hold | comparator |
+|---|---|---|---|---|---|
+| 0 | VREFL | open | on | holds | CHOP and ORDER may change |
+| 1 to 16 | digit k-1 | closed | off | holds | idle |
+| 17 | last digit | open | off | tracks in output frames, from the falling edge | idle |
+| 18, 19 | open | open | off | tracks in output frames, opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
+
+A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1 and held on VOUT from the middle of clock 19 of frame n+1. The latency is therefore two frames, and VOUT is settled to 0.5 LSB within 1 us of that point.
+
+READY falls in the clock in which TRIM differs from the word of the table in use, and rises again when the new table is built, 15 clocks later. A frame that starts without a valid table is driven at VREFL and never starts a calibration cycle, so a compare is never made with two tables. Wait for READY after you change TRIM.
+
+## Trim
+
+The trim compares one code written two ways, on either side of the break where digit 15 first turns on. In the first form (V_A) digit 15 is withheld and the lower digits carry the code, and in the second (V_B) the code is converted normally. Raise CALIBRATE for one frame with CODE set. The next frame converts and holds the first form, the frame after it converts the other form and strobes the comparator between the held and the live level, and DONE then marks a valid DECISION. V_A above V_B means that the word is too small.
+
+`python3 -m redac.calibrate` is the procedure that a tester runs. For each trial word it chooses the code from B to B+31 (B is the least code that uses digit 15) whose two forms leave the closest residues, using the logic's own arithmetic. It searches the nine bits MSB first four times, with CHOP 0 and 1 and ORDER 0 and 1, and stores the rounded mean of the four words. CHOP cancels the comparator's offset and ORDER the hold's pedestal. The procedure talks to the macro through a small interface (set the word, run one calibration cycle, read DECISION), so a tester's interface can replace the model's.
+
+## Electrical characteristics
+
+Each figure names where it comes from: the real-number model (parameters from block simulations at the bench's corner), the extracted core (the drawn driver, RC network and comparator extracted, the other blocks from their schematics), or a schematic. All come from the clean-clone sign-off run at commit 51718dc (`signoff run signoff/redac.toml` and `signoff/redac_core.toml`). Minimum and maximum are over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C, passives bcs), and typical is the typical corner.
+
+| parameter | min | typical | max | unit | source | bench |
+|---|---|---|---|---|---|---|
+| resolution | | 10 | | bits | | |
+| output range, VREFL to VREFH | 0.25 | | 1.25 | V | | |
+| update rate at a 10 MHz clock | | 500 | | kS/s | | |
+| INL after trim at 27 C, endpoint fit, worst over -40 to 105 C and 3.0 to 3.6 V | 2.42 | 2.42 | 2.68 | LSB | model | model |
+| DNL after trim at 27 C, worst over 3.0 to 3.6 V | 0.68 | 0.89 | 0.89 | LSB | model | model |
+| DNL with the 27 C word held, worst over -40 to 105 C | 1.85 | 2.04 | 3.27 | LSB | model | model |
+| SNDR, full-scale 5.0 kHz sine, trimmed at 27 C | 55.0 | 55.6 | 55.7 | dB | model | model |
+| code error of the whole circuit against the endpoint line (codes 0, 300, 308, 1023 and a trim pair) | 0.57 | 0.69 | 1.33 | LSB | extracted core | convert |
+| change of tau from 27 C over -40 to 105 C, 3.0 and 3.6 V | 0.29 | 0.29 | 0.48 | % | extracted core alone | rc |
+| \|V_A - V_B\| at the searched word, nominal part | 0.007 | 0.007 | 0.40 | mV | extracted core | trim |
+| \|V_A - V_B\| at the searched word, 8 mismatch samples | 0.12 | | 1.57 | mV | extracted core | trim |
+| model against transistors at the trim codes | 0.10 | 0.14 | 0.14 | LSB | model and extracted core | trim |
+| settling within 0.5 LSB of a full-scale step into 2 pF, from the start of tracking | 203 | 248 | 312 | ns | extracted core | settle |
+| power from AVDD and DVDD, comparator idle | | 370.4 | | uW | extracted core, logic from OpenSTA | power |
+| routed logic power at 10 MHz | | 80.5 | | uW | routed logic, OpenSTA | flow |
+| bias start-up after AVDD reaches 90%, 10 us and 1 ms ramps | 0.21 | 0.21 | 0.21 | us | schematic | startup |
+| comparator decision time | 2.58 | 2.67 | 3.00 | ns | extracted core | comparator |
+| comparator offset before chopping, 3 sigma about the mean, 8 samples | | 17.5 | | mV | extracted core | comparator_offset |
+| follower phase margin | 62.7 | 64.5 | 66.8 | degrees | extracted comparator | follower_loop |
+| buffer phase margin into 2 pF | 69.8 | 72.7 | 74.0 | degrees | schematic | buffer_loop |
+| logic setup and hold slack, slow and fast Liberty, 5% derate | | 9.64, 0.070 | | ns | routed logic | flow |
+
+The trim words that the search found are 270, 425 and 88 at typical, slow_cold and fast_hot. The mismatch samples of |V_A - V_B| read high because the kit draws each resistor's local variation about one sigma instead of zero; the nominal part stays within 0.4 mV at every corner.
+
+Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.36 mV rms from the follower as the hold samples it, 0.14 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, and these set the SNDR above. The rows sndr, va_vb at fast_hot, the comparator's offset and kickback, the last digit against single pulses and the follower's and buffer's loop gain at the bottom of the span are not met, and signoff/pending gives each with its figure.
+
+## Curves
+
+The curves are drawn by `python3 -m redac.plots` (`make datasheet`) from the run folders of the model bench and of the rc bench on the extracted core.
+
+![Transfer function](transfer.png)
+
+![INL and DNL after trim at each corner](linearity.png)
+
+![INL with the 27 C word held](inl_temperature.png)
+
+![Spectrum of a full-scale sine](spectrum.png)
+
+![Drift of the RC time constant](tau_drift.png)
+
+![Layout of the drawn core](redac_core_layout.png)
