@@ -59,14 +59,14 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 51718dc
 | buffer_loop_gain (project) | at least 80 dB | 72.5 dB (fast_hot, 0.25 V) | buffer_loop | schematic | open |
 | hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.067, 0.046, 0.059 mV | hold | schematic | met |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The words that the search found are 270, 425 and 88 at typical, slow_cold and fast_hot. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature) and the layout fault (LVS). `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md), on the schematic core of commit 18576bb; those runs were not repeated on the circuits of this commit.
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The words that the search found are 270, 425 and 88 at typical, slow_cold and fast_hot. Three of the four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench) and the layout fault (LVS). The follower's tail at a tenth of its width, the fault that must move a model figure, stops the model bench at slow_cold instead of failing its row there, so the run ended SIGNOFF FAIL on that fault alone; it is now a listed miss in `signoff/pending`, and CI was not run again after that. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md), on the schematic core of commit 18576bb; those runs were not repeated on the circuits of this commit.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
 | one trim run | 69 to 80 s of one core | the clean-clone run at commit 51718dc, 27 runs |
 | one convert run, whole macro | about 600 to 650 s of one core | `signoff sim`, the three corners, commit 9d613e5 |
 | one model run, nine points | 479 to 485 s of one core | `signoff sim`, the three corners, commit 4e64a8a |
-| `.ci/run` on a clean clone, 8 cores | CI_TIME | commit 51718dc |
+| `.ci/run` on a clean clone, 8 cores | 44 minutes (2645 s), over the 30 aimed at | commit 51718dc |
 
 ## Sign-off
 
