@@ -226,10 +226,10 @@ def test_read_columns(tmp_path):
 
 def test_read_raw_last():
     print("last point of an ASCII rawfile")
-    values = p.read_raw_last(CASES / "prime.raw")
+    values = p.read_raw_last(CASES / "prime_rawfile.txt")
     assert values == {"rcn": 1.249, "xcore.xdrv_en_sa": 1e-7}
     with pytest.raises(p.MeasurementError):
-        p.read_raw_last(CASES / "truncated.raw")
+        p.read_raw_last(CASES / "truncated_rawfile.txt")
     with pytest.raises(p.MeasurementError):
         p.read_raw_last(CASES / "missing.raw")
 
