@@ -16,7 +16,7 @@ build/rtl/redac_logic.vvp: rtl/redac_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # run the whole macro at typical and print the codes that it converted
-convert: rtl
+convert: rtl gds
 	signoff sim signoff/redac.toml convert --corner typical
 	@grep -h "^word =\|^fol:\|^vout:\|^pair\|^code_error_lsb\|^decision_errors" build/signoff/redac.sim.convert/spec/convert/typical/command.log
 

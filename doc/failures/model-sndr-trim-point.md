@@ -2,7 +2,9 @@
 
 The model bench converts a full-scale sine of 41 cycles in 4096 samples at 27 C and 3.3 V, with the word that it searched there and the noise of the RC network, the follower and the buffer from .noise added as seeded sequences. SNDR falls short of 56 dB at every corner. The model says why: with the noise off, the same record reads 59 to 60 dB, and the held level's noise from the follower, 0.30 to 0.36 mV rms (0.3 to 0.37 LSB), costs about 3 dB.
 
-The hold switch and the 2 pF hold capacitor set the bandwidth of that noise, about 30 MHz. The follower's output noise is about 75 nV per root hertz up to there, mostly from its output devices and the resistor in series with its Miller capacitor.
+The hold switch and the 2 pF hold capacitor set the bandwidth of that noise, about 23 MHz of noise bandwidth. The follower's noise comes from its input side, not its output devices. Per-device .noise at HLD at typical (1.25 V, 357 uV rms from the follower as the hold samples it) gives the input source followers 25% of the power, their current sources 12%, the input pair 13%, the mirror 12%, the class AB control and its replica stacks 27%, the zero resistor 3% and the output devices 1%.
+
+The noise figures of attempts 1 to 3 were measured with the buffer's .noise taken at an HLD that floated with the hold open (82 mV at typical, 5 mV at slow_cold, 0.50 V at fast_hot). With HLD at its held level in the middle of the span each held sample carries about 0.44 mV rms at typical, so the record needs less noise than these attempts assumed.
 
 Attempts, each with the model bench at typical unless named:
 
@@ -10,4 +12,4 @@ Attempts, each with the model bench at typical unless named:
 2. The driver's edges made to meet (note on DRV rising later than it falls), which brought the DNL after trim to 0.89 LSB: 55.64, 55.04 and 55.69 dB at typical, slow_cold and fast_hot.
 3. Both hold switches and their dummies at half width, to halve the noise bandwidth: the follower's share fell only to 0.30 mV and the buffer's to 0.07 mV, and SNDR rose to 56.38 dB, but the follower then settled only to 0.29 mV at slow_cold against 0.1 mV (bench follower_settle), the hold testbench found no operating point at slow_cold, and DNL rose to 0.92 LSB. The change was taken back.
 
-The row sndr stays open. Meeting it needs less noise from the follower at the same settling, which means more current in its output stage and input pair than its budget of 30 uA allows.
+The row sndr stays open after these attempts. More output current would not help, since the output devices make 1% of the sampled noise. Meeting the row needs less noise from the follower's front end and bias branches, and a narrower noise bandwidth as the hold opens, at the same settling.
