@@ -15,7 +15,7 @@ Vlevel level 0 {level}
 Rlevel level fol 1k
 Vhold holdsrc 0 0
 Rhold holdsrc hold 1k
-Xhold fol hld hold avdd 0 redac_hold
+Xhold fol hld hold hold avdd 0 redac_hold
 
 * buffer, with the probe source in its feedback wire
 Xbuf hld vout fb ibbuf avdd 0 redac_buffer

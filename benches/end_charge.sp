@@ -63,7 +63,7 @@ XBC ib_cmp nbias 0 0 sg13_hv_nmos w=2u l=4u
 * core with its next stages
 XCORE en d connect ck rst chop strobe cmp_en vrefh vrefl rcn hld fol ib_cmp out avdd 0 redac_core
 XFOL rcn fol fol ib_fol avdd 0 redac_follower
-XHOLD fol hld hold avdd 0 redac_hold
+XHOLD fol hld hold hold avdd 0 redac_hold
 XLOAD out 0 cap_cmim w=7u l=7u
 
 .control

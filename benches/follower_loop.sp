@@ -19,7 +19,7 @@ Vloop fol fb dc 0
 * hold tracking, buffer behind it into 2 pF
 Vhold holdsrc 0 0
 Rhold holdsrc hold 1k
-Xhold fol hld hold avdd 0 redac_hold
+Xhold fol hld hold hold avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 

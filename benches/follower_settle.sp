@@ -54,7 +54,7 @@ Rcmpen cmpen 0 1k
 * signal path
 Xcore en d connect ck rst chop strobe cmpen vrefh vrefl rcn hld fol ibcmp cmpout avdd 0 redac_core
 Xfol rcn fol fol ibfol avdd 0 redac_follower
-Xhold fol hld hold avdd 0 redac_hold
+Xhold fol hld hold hold avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 

@@ -21,7 +21,7 @@ Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
 Xholdup hold_dv hold dvdd avdd 0 redac_level_up
 
 * hold, buffer into 2 pF and idle comparator
-Xhold fol hld hold avdd 0 redac_hold
+Xhold fol hld hold hold avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 Rchop chop 0 1k

@@ -1,5 +1,5 @@
 * Hold switch and capacitor
-.subckt redac_hold IN OUT HOLD AVDD VSS
+.subckt redac_hold IN OUT HOLD NARROW AVDD VSS
 
 * track clock
 XIP TRACK HOLD AVDD AVDD sg13_hv_pmos w=1u l=0.45u

@@ -50,6 +50,6 @@ XBOUT CMP_B CMP_L DVDD VSS sg13g2_buf_1
 XBIAS IB_FOL IB_BUF IB_CMP AVDD VSS redac_bias
 XCORE EN D CONNECT CK RST CHOP_A STROBE CMP_EN VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD VSS redac_core
 XFOL RCN FOL FOL IB_FOL AVDD VSS redac_follower
-XHOLD FOL HLD HOLD AVDD VSS redac_hold
+XHOLD FOL HLD HOLD HOLD AVDD VSS redac_hold
 XBUF HLD VOUT VOUT IB_BUF AVDD VSS redac_buffer
 .ends redac_top

@@ -120,7 +120,7 @@ def chain(avdd):
         "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
         "XCORE EN D CONNECT CK RST LOW LOW LOW VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
         "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
-        "XHOLD FOL HLD HOLD AVDD 0 redac_hold",
+        "XHOLD FOL HLD HOLD HOLD AVDD 0 redac_hold",
         "XBUF HLD VOUT VOUT IB_BUF AVDD 0 redac_buffer",
         "XCL VOUT 0 cap_cmim w=36.5u l=36.5u",
         "XCOUT OUT 0 cap_cmim w=3u l=3u",

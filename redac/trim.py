@@ -57,7 +57,7 @@ def tau_deck(environment, header):
         "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
         f"VHOLD HOLD_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
         "RHOLD HOLD_S HOLD 1k",
-        "XHOLD FOL HLD HOLD AVDD 0 redac_hold",
+        "XHOLD FOL HLD HOLD HOLD AVDD 0 redac_hold",
         ".control",
         "set num_threads=1",
         f"option {top.OPTIONS}",
