@@ -149,12 +149,13 @@ module redac_logic_tb;
     // take the RC ratio from the model, which must hold the ideal parameters
     task automatic take_ratio();
         if (dut.tau_high != dut.tau_low || dut.last_digit_s != 0 || dut.end_step_high != 0 || dut.end_step_low != 0
-                || dut.cap_coefficient != 0 || dut.follower_gain != 1 || dut.follower_offset != 0
-                || dut.hold_pedestal != 0 || dut.hold_pedestal_slope != 0 || dut.buffer_gain != 1
-                || dut.buffer_offset != 0 || dut.comparator_offset != 0 || dut.noise_rcn != 0
+                || dut.cap_coefficient != 0 || dut.comparator_offset != 0 || dut.noise_rcn != 0
                 || dut.noise_follower != 0 || dut.noise_buffer != 0 || dut.noise_comparator != 0
                 || dut.period != 100e-9)
             $fatal(1, "the logic bench needs the ideal parameters at a 100 ns clock");
+        for (int i = 0; i < 3 * dut.LEVELS; i++)
+            if (dut.curve_out[i] != dut.curve_in[i])
+                $fatal(1, "the logic bench needs straight stages, and curve value %0d bends", i);
         q = $exp(-dut.period / dut.tau_high);
         vrefl = dut.vrefl;
         vrefh = dut.vrefh;

@@ -14,7 +14,9 @@ module redac_model (
     output logic       ready
 );
 
-    localparam int NAMES = 22;
+    localparam int SCALARS = 16;
+    localparam int LEVELS = 6;
+    localparam int NAMES = SCALARS + 6 * LEVELS;
     localparam int STEPS = 20;
     localparam real NS = 1e9;
     localparam real CENTRE = 0.75;
@@ -22,9 +24,11 @@ module redac_model (
 
     // block parameters, SI units
     real period, vrefl, vrefh, tau_high, tau_low, last_digit_s, end_step_high, end_step_low;
-    real cap_coefficient, follower_gain, follower_offset, follower_tau;
-    real hold_pedestal, hold_pedestal_slope, buffer_gain, buffer_offset;
+    real cap_coefficient, follower_tau;
     real comparator_offset, noise_rcn, noise_follower, noise_buffer, noise_comparator, edge_skew_s;
+
+    // transfer curves of the follower (0), hold (1) and buffer (2), input and output at each level
+    real curve_in[3 * LEVELS], curve_out[3 * LEVELS];
 
     // node voltages
     real rcn, fol, hld, vout;
@@ -56,21 +60,29 @@ module redac_model (
             6: return "end_step_high";
             7: return "end_step_low";
             8: return "cap_coefficient";
-            9: return "follower_gain";
-            10: return "follower_offset";
-            11: return "follower_tau";
-            12: return "hold_pedestal";
-            13: return "hold_pedestal_slope";
-            14: return "buffer_gain";
-            15: return "buffer_offset";
-            16: return "comparator_offset";
-            17: return "noise_rcn";
-            18: return "noise_follower";
-            19: return "noise_buffer";
-            20: return "noise_comparator";
-            21: return "edge_skew_s";
-            default: return "";
+            9: return "follower_tau";
+            10: return "comparator_offset";
+            11: return "noise_rcn";
+            12: return "noise_follower";
+            13: return "noise_buffer";
+            14: return "noise_comparator";
+            15: return "edge_skew_s";
+            default: return curve_name(index - SCALARS);
         endcase
+    endfunction
+
+    // curve values in the order stage, side, level
+    function automatic string curve_name(int index);
+        string stage, side;
+        if (index < 0 || index >= 6 * LEVELS)
+            return "";
+        case (index / (2 * LEVELS))
+            0: stage = "follower";
+            1: stage = "hold";
+            default: stage = "buffer";
+        endcase
+        side = (index / LEVELS) % 2 ? "out" : "in";
+        return $sformatf("%s_%s_%0d", stage, side, index % LEVELS);
     endfunction
 
     function automatic int index_of(string name);
@@ -150,19 +162,18 @@ module redac_model (
         end_step_high = values[6];
         end_step_low = values[7];
         cap_coefficient = values[8];
-        follower_gain = values[9];
-        follower_offset = values[10];
-        follower_tau = values[11];
-        hold_pedestal = values[12];
-        hold_pedestal_slope = values[13];
-        buffer_gain = values[14];
-        buffer_offset = values[15];
-        comparator_offset = values[16];
-        noise_rcn = values[17];
-        noise_follower = values[18];
-        noise_buffer = values[19];
-        noise_comparator = values[20];
-        edge_skew_s = values[21];
+        follower_tau = values[9];
+        comparator_offset = values[10];
+        noise_rcn = values[11];
+        noise_follower = values[12];
+        noise_buffer = values[13];
+        noise_comparator = values[14];
+        edge_skew_s = values[15];
+        for (int stage = 0; stage < 3; stage++)
+            for (int k = 0; k < LEVELS; k++) begin
+                curve_in[stage * LEVELS + k] = values[SCALARS + (2 * stage) * LEVELS + k];
+                curve_out[stage * LEVELS + k] = values[SCALARS + (2 * stage + 1) * LEVELS + k];
+            end
 
         // check what the equations divide by
         if (!(period > 0 && tau_high > 0 && tau_low > 0 && follower_tau >= 0))
@@ -173,7 +184,19 @@ module redac_model (
             $fatal(1, "redac_model: edge_skew_s of %g s is not within 0.4 periods", edge_skew_s);
         if (noise_rcn < 0 || noise_follower < 0 || noise_buffer < 0 || noise_comparator < 0)
             $fatal(1, "redac_model: a noise is negative");
+        for (int i = 0; i < 3 * LEVELS; i++)
+            if (i % LEVELS && !(curve_in[i] > curve_in[i - 1]))
+                $fatal(1, "redac_model: the inputs of curve %s do not rise", curve_name(2 * LEVELS * (i / LEVELS)));
     endtask
+
+    // a stage's output, straight between its measured levels and along the end segments beyond them
+    function automatic real transfer(int stage, real level);
+        int k;
+        k = stage * LEVELS;
+        while (k < stage * LEVELS + LEVELS - 2 && level > curve_in[k + 1])
+            k++;
+        return curve_out[k] + (curve_out[k + 1] - curve_out[k]) * (level - curve_in[k]) / (curve_in[k + 1] - curve_in[k]);
+    endfunction
 
     // follower output after a step h in which its input moved linearly from u0 to u1
     function automatic real lag(real start, real u0, real u1, real h);
@@ -212,12 +235,12 @@ module redac_model (
                 tau = (drive_high ? tau_high : tau_low) * (1 + cap_coefficient * (estimate - CENTRE));
                 rcn = target + (rcn - target) * $exp(-h / tau);
             end
-            fol = lag(fol, follower_gain * begin_rcn + follower_offset, follower_gain * rcn + follower_offset, h);
+            fol = lag(fol, transfer(0, begin_rcn), transfer(0, rcn), h);
         end
         last_ns = stop_ns;
         if (tracking)
             hld = fol;
-        vout = buffer_gain * hld + buffer_offset + buffer_noise;
+        vout = transfer(2, hld) + buffer_noise;
     endtask
 
     // catch up to now, switching DRV and opening the end switch on the way when they are due
@@ -256,10 +279,10 @@ module redac_model (
 
         // start from a cleared network with the hold closed
         rcn = vrefl;
-        fol = follower_gain * rcn + follower_offset;
+        fol = transfer(0, rcn);
         hld = fol;
         buffer_noise = 0;
-        vout = buffer_gain * hld + buffer_offset;
+        vout = transfer(2, hld);
         {drive_on, drive_high, closed, clearing, tracking, opening_due, comparator_out, change_due, change_high} = '0;
         last_ns = $realtime;
         rise_ns = -1;
@@ -318,15 +341,14 @@ module redac_model (
         if (loaded) begin
             advance();
             if (tracking && hold === 1'b1) begin
-                hld = fol + noise_follower * gauss();
-                hld += hold_pedestal + hold_pedestal_slope * hld;
+                hld = transfer(1, fol + noise_follower * gauss());
                 buffer_noise = noise_buffer * gauss();
-                vout = buffer_gain * hld + buffer_offset + buffer_noise;
+                vout = transfer(2, hld) + buffer_noise;
             end
             tracking = hold === 1'b0;
             if (tracking) begin
                 hld = fol;
-                vout = buffer_gain * hld + buffer_offset + buffer_noise;
+                vout = transfer(2, hld) + buffer_noise;
             end
         end
 

@@ -15,11 +15,17 @@ STEPS = 20
 TEMPERATURES = (-40.0, 27.0, 105.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 
-# names in the model's order, each with the number of digits it is written with
+# The follower, the hold and the buffer are each a transfer curve, its input and output at six
+# levels from the output's true bottom, about 7 mV under VREFL after the end switch opens, to VREFH.
+STAGES = ("follower", "hold", "buffer")
+LEVELS = tuple(float(level) for level in np.linspace(0.24, VREFH, 6))
+CURVES = tuple(f"{stage}_{side}_{index}" for stage in STAGES for side in ("in", "out")
+               for index in range(len(LEVELS)))
+
+# names in the model's order
 NAMES = ("period", "vrefl", "vrefh", "tau_high", "tau_low", "last_digit_s", "end_step_high",
-         "end_step_low", "cap_coefficient", "follower_gain", "follower_offset", "follower_tau",
-         "hold_pedestal", "hold_pedestal_slope", "buffer_gain", "buffer_offset", "comparator_offset",
-         "noise_rcn", "noise_follower", "noise_buffer", "noise_comparator", "edge_skew_s")
+         "end_step_low", "cap_coefficient", "follower_tau", "comparator_offset", "noise_rcn",
+         "noise_follower", "noise_buffer", "noise_comparator", "edge_skew_s") + CURVES
 
 # Frames of 10 digits are enough, because the earlier digits of a 16-digit frame weigh less than
 # q^10 at its end and only cost simulated time. A frame is a reset, the digits and three clocks with
@@ -41,7 +47,7 @@ TRACK = OPENING + 0.5 * PERIOD
 CLOSE = OPENING + 2.5 * PERIOD
 READ = CLOSE - 0.1 * PERIOD
 HELD = 1.5 * PERIOD
-BUFFER_READ = TRACK - 0.5 * PERIOD
+NARROW_LEAD = PERIOD
 FIT_FROM, FIT_TO = 0.8, 0.04
 LAG_FROM, LAG_TO = 2 * PERIOD, 7 * PERIOD
 
@@ -53,6 +59,14 @@ WIDE_RANGE = 0.04
 WIDE_STEPS = 10
 RESOLUTION = 0.1e-3
 STROBE_AT = 30e-9
+
+# Curves: each level is tracked, held and read in its own stretch of a staircase.
+CURVE_STEP = 1.6e-6
+CURVE_TRACK = 0.1e-6
+CURVE_CLOSE = 0.9e-6
+CURVE_READ = 1.55e-6
+CURVE_HELD = 0.15e-6
+MIDDLE = 0.65
 
 # what a caller can ask for, and the values that stand in for what is not simulated
 PARTS = ("all", "rc")
@@ -93,7 +107,9 @@ def pwl_source(name, points, avdd):
 def controls(avdd):
     """The logic's controls for the frame plan, launched at falling edges as the logic does."""
     enable, data, connect, reset, hold = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)], [(0.0, 0)]
+    narrow = [(0.0, 0)]
     hold.append((START - PERIOD / 2, 1))
+    narrow.append((START - PERIOD / 2, 1))
     reset.append((START + PERIOD + 2e-9, 0))
     for index, name in enumerate(ORDER):
         digits = PATTERNS[name]
@@ -106,11 +122,13 @@ def controls(avdd):
             connect.append((launch, int(clock < DIGITS)))
             enable.append((launch, int(clock not in (DIGITS + 1, DIGITS + 2))))
         hold += [(start + TRACK, 0), (start + CLOSE, 1)]
+        narrow += [(start + TRACK, 0), (start + CLOSE - NARROW_LEAD, 1)]
     return "\n".join(pwl_source(name, points, avdd) for name, points in
-                     (("EN", enable), ("D", data), ("CONNECT", connect), ("RST", reset), ("HOLD", hold)))
+                     (("EN", enable), ("D", data), ("CONNECT", connect), ("RST", reset), ("HOLD", hold),
+                      ("NARROW", narrow)))
 
 
-def chain(avdd):
+def chain(avdd, follower_input="RCN"):
     """Core with its bias, follower, hold and buffer into 2 pF, comparator idle."""
     return "\n".join([
         f"VAVDD AVDD_S 0 pwl(0 0 {RAMP:.4g} {avdd})", "RAVDD AVDD_S AVDD 0.5",
@@ -119,8 +137,8 @@ def chain(avdd):
         "RLOW LOW 0 1k",
         "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
         "XCORE EN D CONNECT CK RST LOW LOW LOW VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
-        "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
-        "XHOLD FOL HLD HOLD HOLD AVDD 0 redac_hold",
+        f"XFOL {follower_input} FOL FOL IB_FOL AVDD 0 redac_follower",
+        "XHOLD FOL HLD HOLD NARROW AVDD 0 redac_hold",
         "XBUF HLD VOUT VOUT IB_BUF AVDD 0 redac_buffer",
         "XCL VOUT 0 cap_cmim w=36.5u l=36.5u",
         "XCOUT OUT 0 cap_cmim w=3u l=3u",
@@ -230,7 +248,7 @@ def comparator_deck(environment, header, temperature, avdd, netlist_text, span=C
 
 def prime_deck(environment, header, temperature, avdd):
     """A short run that loads the driver with a high digit and the end switch closed, for noise nodesets."""
-    hold = f"VHOLD HOLD_S 0 0\nRHOLD HOLD_S HOLD 1k"
+    hold = "VHOLD HOLD_S 0 0\nRHOLD HOLD_S HOLD 1k\nVNARROW NARROW_S 0 0\nRNARROW NARROW_S NARROW 1k"
     level = f"pwl(0 0 {RAMP:.4g} {avdd})"
     return "\n".join([
         "* driver loaded for the noise operating point",
@@ -257,13 +275,10 @@ def prime_deck(environment, header, temperature, avdd):
 
 
 def noise_deck(environment, header, temperature, avdd, nodesets):
-    """.noise at RCN and HLD with a high digit driven, the end switch closed and the hold tracking, then at VOUT with the hold open.
-
-    With the hold open, VOUT carries only the buffer's own noise.
-    """
+    """.noise at RCN with a high digit driven and the end switch closed."""
     level = f"dc {avdd}"
     return "\n".join([
-        "* noise of the RC network, follower and buffer",
+        "* noise of the RC network",
         f".include {header}",
         f".include {environment.netlist}",
         chain(avdd).replace(f"pwl(0 0 {RAMP:.4g} {avdd})", f"dc {avdd}")
@@ -275,18 +290,105 @@ def noise_deck(environment, header, temperature, avdd, nodesets):
         f"VCONNECT CONNECT_S 0 {level}", "RCONNECT CONNECT_S CONNECT 1k",
         "VRST RST_S 0 0", "RRST RST_S RST 1k",
         "VHOLD HOLD_S 0 0", "RHOLD HOLD_S HOLD 1k",
+        "VNARROW NARROW_S 0 0", "RNARROW NARROW_S NARROW 1k",
         nodeset_lines(nodesets),
         ".control",
         "set num_threads=1",
         f"option temp={temperature:g} rshunt=1e12",
         "op",
         "print v(RCN) v(FOL) v(HLD) v(VOUT) v(xcore.end)",
-        *[line for index, node in enumerate(("RCN", "HLD", "VOUT")) for line in (
-            *([f"alter VHOLD dc = {avdd}"] if node == "VOUT" else []),
-            f"noise v({node}) VVREFH dec 10 {NOISE_FROM:g} 10g",
+        f"noise v(RCN) VVREFH dec 10 {NOISE_FROM:g} 10g",
+        "print onoise_total",
+        "setplot noise1",
+        "wrdata noise_rcn.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ])
+
+
+def stage_source(avdd, level):
+    """The follower's input from a source through the RC network's last resistor and capacitor, the core idle in reset."""
+    return "\n".join([
+        chain(avdd, follower_input="IN"),
+        f"VIN IN_S 0 {level}",
+        "XRIN IN_S IN 0 rppd w=0.5u l=5u",
+        "XCIN IN 0 cap_cmim w=20u l=20u",
+        "VCK CK_S 0 0", "RCK CK_S CK 1k",
+        "VEN EN_S 0 0", "REN EN_S EN 1k",
+        "VD D_S 0 0", "RD D_S D 1k",
+        "VCONNECT CONNECT_S 0 0", "RCONNECT CONNECT_S CONNECT 1k",
+        f"VRST RST_S 0 pwl(0 0 {RAMP:.4g} {avdd})",
+        "RRST RST_S RST 1k",
+    ])
+
+
+def staircase(levels, avdd):
+    """The input's levels, one each CURVE_STEP with 20 ns edges, and the hold's controls for each."""
+    points, hold, narrow = [(0.0, levels[0])], [(0.0, 0)], [(0.0, 0)]
+    for index, level in enumerate(levels):
+        begin = START + index * CURVE_STEP
+        if index:
+            points += [(begin, levels[index - 1]), (begin + 20e-9, level)]
+        hold += [(begin + CURVE_TRACK, 0), (begin + CURVE_CLOSE, 1)]
+        narrow += [(begin + CURVE_TRACK, 0), (begin + CURVE_CLOSE - NARROW_LEAD, 1)]
+    hold.insert(1, (START - PERIOD / 2, 1))
+    narrow.insert(1, (START - PERIOD / 2, 1))
+    source = "pwl(" + " ".join(f"{time:.10g} {value:.6g}" for time, value in points) + ")"
+    controls = "\n".join(pwl_source(name, changes, avdd) for name, changes in (("HOLD", hold), ("NARROW", narrow)))
+    return source, controls
+
+
+def curves_deck(environment, header, temperature, avdd):
+    """A slow staircase through the follower, the hold and the buffer, each level tracked, held and read."""
+    source, controls = staircase(LEVELS, avdd)
+    stop = START + len(LEVELS) * CURVE_STEP
+    return "\n".join([
+        "* transfer curves of the follower, hold and buffer",
+        f".include {header}",
+        f".include {environment.netlist}",
+        stage_source(avdd, source),
+        controls,
+        ".control",
+        "set num_threads=1",
+        f"option temp={temperature:g}",
+        f"option {top.OPTIONS}",
+        "save v(IN) v(FOL) v(HLD) v(VOUT)",
+        f"tran 0.5n {stop:.6g} 0 2n uic",
+        f"wrdata curves_{point_tag(temperature, avdd)}.txt v(IN) v(FOL) v(HLD) v(VOUT)",
+        ".endc",
+        ".end",
+    ])
+
+
+def stage_noise_deck(environment, header, temperature, avdd):
+    """.noise at HLD in the hold's narrow last phase, then at VOUT with the hold open, both at the middle of the span.
+
+    A 20 MOhm rhigh keeps the open hold capacitor at the held level. Its own noise sits below 10 kHz
+    and is taken out with the part that HLD passes on, so VOUT leaves the buffer's own noise.
+    """
+    return "\n".join([
+        "* noise of the follower and the buffer at the held level",
+        f".include {header}",
+        f".include {environment.netlist}",
+        stage_source(avdd, f"dc {MIDDLE}").replace(f"VIN IN_S 0 dc {MIDDLE}", f"VIN IN_S 0 dc {MIDDLE} ac 1")
+            .replace(f"pwl(0 0 {RAMP:.4g} {avdd})", f"dc {avdd}")
+            .replace(f"pwl(0 0 {RAMP:.4g} {VREFH})", f"dc {VREFH}")
+            .replace(f"pwl(0 0 {RAMP:.4g} {VREFL})", f"dc {VREFL}"),
+        "VHOLD HOLD_S 0 0", "RHOLD HOLD_S HOLD 1k",
+        f"VNARROW NARROW_S 0 {avdd}", "RNARROW NARROW_S NARROW 1k",
+        f"VKEEP KEEP 0 {MIDDLE}",
+        "XRKEEP KEEP HLD 0 rhigh w=0.5u l=7400u",
+        ".control",
+        "set num_threads=1",
+        f"option temp={temperature:g} rshunt=1e12",
+        "op",
+        "print v(IN) v(FOL) v(HLD) v(VOUT)",
+        *[line for index, (node, state) in enumerate((("IN", 0), ("HLD", 0), ("HLD", 1), ("VOUT", 1))) for line in (
+            *([f"alter VHOLD dc = {avdd}", "op", "print v(FOL) v(HLD) v(VOUT)"] if (node, state) == ("HLD", 1) else []),
+            f"noise v({node}) VIN dec 10 {NOISE_FROM:g} 10g",
             "print onoise_total",
             f"setplot noise{2 * index + 1}",
-            f"wrdata noise_{node.lower()}.txt onoise_spectrum",
+            f"wrdata noise_{node.lower()}_{'held' if state else 'narrow'}.txt onoise_spectrum",
         )],
         ".endc",
         ".end",
@@ -397,16 +499,6 @@ def distance_window(time, wave, start, stop, target, rising):
     if keep.sum() < 20:
         raise MeasurementError("the relaxation has too few points between 80% and 4% of its swing")
     return grid[keep], values[keep]
-
-
-def line(x, y):
-    """Slope and intercept of a least-squares line, needing at least two distinct x."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if len(x) < 2 or len(x) != len(y) or np.ptp(x) < 1e-3:
-        raise MeasurementError("a line needs two distinct levels")
-    slope, intercept = np.polyfit(x, y, 1)
-    return float(slope), float(intercept)
 
 
 def lag(time, source, output):
@@ -570,16 +662,24 @@ def measure(environment, temperature, avdd, parts="all"):
     try:
         parameters = {"period": PERIOD, "vrefl": VREFL, "vrefh": VREFH}
 
+        # transfer curves of the follower, hold and buffer
+        name = f"curves_{tag}"
+        log, _ = top.run(point, curves_deck(point, header, temperature, avdd), name)
+        temperature_in_log(log, temperature)
+        time, (source, fol, hld, vout) = read_columns(environment.folder / f"curves_{tag}.txt", 4)
+        curves = curve_parameters(time, source, fol, hld, vout)
+        parameters.update(curves)
+
         # transient frames
         name = f"frames_{tag}"
         log, _ = top.run(point, frames_deck(point, header, temperature, avdd), name)
         temperature_in_log(log, temperature)
         time, (rcn, fol, hld, vout, _, drv, clock) = read_columns(environment.folder / f"frames_{tag}.txt", 7)
         parameters["edge_skew_s"] = edge_skew(time, drv, clock, avdd)
-        parameters.update(frame_parameters(time, rcn, fol, hld, vout, parameters["edge_skew_s"]))
+        parameters.update(frame_parameters(time, rcn, fol, hld, vout, curves, parameters["edge_skew_s"]))
         if parts == "rc":
             parameters.update(RC_DEFAULTS)
-            print("note: comparator offset and noise set to zero, only the RC path was simulated")
+            print("note: comparator offset and noise set to zero, only the RC path and its stages were simulated")
             print(f"parameters_{tag}_cpu_s = {top.cpu_seconds() - before:.1f}", flush=True)
             return parameters
 
@@ -611,9 +711,12 @@ def measure(environment, temperature, avdd, parts="all"):
         log, _ = top.run(point, prime_deck(point, header, temperature, avdd), name)
         nodesets = read_raw_last(environment.folder / "prime.raw")
         name = f"noise_{tag}"
-        log, _ = top.run(point, noise_deck(point, header, temperature, avdd, nodesets), name)
-        temperature_in_log(log, temperature)
-        parameters.update(noise_parameters(log, environment.folder, avdd, parameters["follower_gain"]))
+        rcn_log, _ = top.run(point, noise_deck(point, header, temperature, avdd, nodesets), name)
+        temperature_in_log(rcn_log, temperature)
+        name = f"stage_noise_{tag}"
+        stage_log, _ = top.run(point, stage_noise_deck(point, header, temperature, avdd), name)
+        temperature_in_log(stage_log, temperature)
+        parameters.update(noise_parameters(rcn_log, stage_log, environment.folder))
     except MeasurementError as error:
         raise SystemExit(f"error: block parameters at {temperature:g} C and {avdd:g} V: {error}") from None
     print(f"parameters_{tag}_cpu_s = {top.cpu_seconds() - before:.1f}", flush=True)
@@ -647,8 +750,8 @@ def comparator_trip(log, span, steps):
     return value
 
 
-def frame_parameters(time, rcn, fol, hld, vout, skew=0.0):
-    """Everything the four frames give, with DRV's rise later than its fall by skew."""
+def frame_parameters(time, rcn, fol, hld, vout, curves, skew=0.0):
+    """Everything the four frames give, with DRV's rise later than its fall by skew, and the follower's lag behind its curve."""
     result = {}
     at = lambda wave, moment: float(np.interp(moment, time, wave))
     if time[-1] < frame_start(len(ORDER) - 1) + READ:
@@ -672,43 +775,84 @@ def frame_parameters(time, rcn, fol, hld, vout, skew=0.0):
     result.update(ends)
     print(f"note: the end fit meets the four frames within {worst * 1e6:.1f} uV")
 
-    # follower line over the frames, then its lag in the all-high rise
-    gain, offset = line(list(finals.values()), list(followed.values()))
-    result.update(follower_gain=gain, follower_offset=offset)
+    # follower lag in the all-high rise, behind the follower's own curve
     start = frame_start(ORDER.index("all_high"))
     grid, source = window(time, rcn, start + LAG_FROM, start + LAG_TO)
     _, output = window(time, fol, start + LAG_FROM, start + LAG_TO)
-    result["follower_tau"] = lag(grid, gain * source + offset, output)
+    result["follower_tau"] = lag(grid, transfer(curves, "follower", source), output)
 
-    # hold pedestal and buffer line from the frames whose held level the next frame shows
-    held_frames = range(len(ORDER) - 1)
-    before = [followed[ORDER[index]] for index in held_frames]
-    after = [at(hld, frame_start(index + 1) + HELD) for index in held_frames]
-    slope, pedestal = line(before, [late - early for early, late in zip(before, after)])
-    result.update(hold_pedestal=pedestal, hold_pedestal_slope=slope)
-    inputs = [at(hld, frame_start(index + 1) + BUFFER_READ) for index in held_frames]
-    outputs = [at(vout, frame_start(index + 1) + BUFFER_READ) for index in held_frames]
-    result["buffer_gain"], result["buffer_offset"] = line(inputs, outputs)
+    # The frames' own pedestals, read where the next frame shows the held level, check the curve.
+    for index in range(len(ORDER) - 1):
+        early = followed[ORDER[index]]
+        late = at(hld, frame_start(index + 1) + HELD)
+        expected = float(transfer(curves, "hold", early))
+        print(f"note: frame {ORDER[index]} held {late - early:+.6f} V of pedestal at {early:.4f} V,"
+              f" the hold curve {expected - early:+.6f} V")
     return result
 
 
-def noise_parameters(log, folder, avdd, follower_gain):
-    """Noise at RCN, and what the follower and the buffer add on their own, from the spectra at RCN, HLD and VOUT.
+def transfer(parameters, stage, level):
+    """A stage's output at level, straight between its measured levels and along the end segments beyond them."""
+    inputs = np.array([parameters[f"{stage}_in_{index}"] for index in range(len(LEVELS))])
+    outputs = np.array([parameters[f"{stage}_out_{index}"] for index in range(len(LEVELS))])
+    level = np.asarray(level, dtype=float)
+    segment = np.clip(np.searchsorted(inputs, level) - 1, 0, len(LEVELS) - 2)
+    slope = (outputs[segment + 1] - outputs[segment]) / (inputs[segment + 1] - inputs[segment])
+    return outputs[segment] + slope * (level - inputs[segment])
 
-    The follower's share is read at HLD with the hold tracking, because the hold capacitor limits
-    the band in which FOL is sampled. The buffer's comes from VOUT with the hold open.
+
+def curve_parameters(time, source, fol, hld, vout):
+    """Input and output of the follower, the hold and the buffer at each level of the staircase."""
+    result = {}
+    at = lambda wave, moment: float(np.interp(moment, time, wave))
+    if time[-1] < START + (len(LEVELS) - 1) * CURVE_STEP + CURVE_READ:
+        raise MeasurementError("the staircase ends before its last reading")
+    for index in range(len(LEVELS)):
+        begin = START + index * CURVE_STEP
+        tracked = begin + CURVE_CLOSE - 10e-9
+        result[f"follower_in_{index}"] = at(source, tracked)
+        result[f"follower_out_{index}"] = at(fol, tracked)
+        result[f"hold_in_{index}"] = at(fol, tracked)
+        result[f"hold_out_{index}"] = at(hld, begin + CURVE_CLOSE + CURVE_HELD)
+        result[f"buffer_in_{index}"] = at(hld, begin + CURVE_READ)
+        result[f"buffer_out_{index}"] = at(vout, begin + CURVE_READ)
+
+        # the held level must stay still while the buffer settles
+        drift = result[f"buffer_in_{index}"] - result[f"hold_out_{index}"]
+        if abs(drift) > 0.2e-3:
+            raise MeasurementError(f"HLD drifts by {drift * 1e3:.3f} mV while held at level {index}")
+    for stage in STAGES:
+        inputs = [result[f"{stage}_in_{index}"] for index in range(len(LEVELS))]
+        if np.any(np.diff(inputs) < 0.05):
+            raise MeasurementError(f"the {stage}'s input levels do not rise by at least 50 mV each")
+        print(f"note: {stage} output - input " + ", ".join(
+            f"{(result[f'{stage}_out_{index}'] - result[f'{stage}_in_{index}']) * 1e3:+.3f} mV at {inputs[index]:.3f} V"
+            for index in range(len(LEVELS))))
+    return result
+
+
+def noise_parameters(rcn_log, stage_log, folder):
+    """Noise at RCN, and what the follower and the buffer add on their own, at the middle of the span.
+
+    The follower's share is read at HLD in the hold's narrow phase, which sets the band in which FOL
+    is sampled, less what the follower passes on from its input. The buffer's is read at VOUT with
+    the hold open, less what HLD passes on.
     """
-    text = log.read_text(errors="replace")
+    text = rcn_log.read_text(errors="replace")
     levels = dict(re.findall(r"^v\((\w+(?:\.\w+)?)\) = ([-+\d.eE]+)", text, re.MULTILINE))
-    if "rcn" not in levels or abs(float(levels["rcn"]) - VREFH) > 5e-3 or float(levels.get("xcore.end", 0)) < avdd / 2:
-        raise MeasurementError(f"{log}: the noise operating point does not drive RCN to VREFH through a closed end switch")
+    if "rcn" not in levels or abs(float(levels["rcn"]) - VREFH) > 5e-3 or float(levels.get("xcore.end", 0)) < 1.0:
+        raise MeasurementError(f"{rcn_log}: the noise operating point does not drive RCN to VREFH through a closed end switch")
+    text = stage_log.read_text(errors="replace")
+    held = re.findall(r"^v\(hld\) = ([-+\d.eE]+)", text, re.MULTILINE)
+    if len(held) != 2 or any(abs(float(value) - MIDDLE) > 0.02 for value in held):
+        raise MeasurementError(f"{stage_log}: HLD is not at {MIDDLE} V both tracking and held ({', '.join(held)})")
     totals = {}
-    for node in ("rcn", "hld", "vout"):
-        frequency, (density,) = read_columns(folder / f"noise_{node}.txt", 1)
-        totals[node] = integrated(frequency, density)
+    for name in ("rcn", "in_narrow", "hld_narrow", "hld_held", "vout_held"):
+        frequency, (density,) = read_columns(folder / f"noise_{name}.txt", 1)
+        totals[name] = integrated(frequency, density)
     return {"noise_rcn": totals["rcn"],
-            "noise_follower": own_noise(totals["hld"], follower_gain * totals["rcn"]),
-            "noise_buffer": totals["vout"]}
+            "noise_follower": own_noise(totals["hld_narrow"], totals["in_narrow"]),
+            "noise_buffer": own_noise(totals["vout_held"], totals["hld_held"])}
 
 
 # parameter files

@@ -81,15 +81,50 @@ def test_lag():
         p.lag(time, source, np.full_like(time, 0.5))
 
 
-def test_line():
-    print("line through three levels")
-    slope, intercept = p.line([0.25, 0.75, 1.25], [0.2517, 0.7512, 1.2507])
-    assert slope == pytest.approx(0.999, abs=1e-9)
-    assert intercept == pytest.approx(0.00195, abs=1e-9)
+def test_transfer():
+    print("stage curve between and beyond its levels")
+    parameters = ideal(**{f"buffer_out_{index}": level + (1e-3 if index == 0 else 0.0)
+                          for index, level in enumerate(p.LEVELS)})
+    first, second = p.LEVELS[0], p.LEVELS[1]
+    assert p.transfer(parameters, "follower", 0.7) == pytest.approx(0.7, abs=1e-12)
+    assert p.transfer(parameters, "buffer", second) == pytest.approx(second, abs=1e-12)
+    assert p.transfer(parameters, "buffer", first) == pytest.approx(first + 1e-3, abs=1e-12)
+    assert p.transfer(parameters, "buffer", (first + second) / 2) == pytest.approx((first + second) / 2 + 0.5e-3, abs=1e-12)
+    below = first - (second - first)
+    assert p.transfer(parameters, "buffer", below) == pytest.approx(below + 2e-3, abs=1e-12)
+    assert p.transfer(parameters, "buffer", 1.3) == pytest.approx(1.3, abs=1e-12)
+
+
+def staircase_record(bend=0.0, pedestal=-0.2e-3, drift=0.0):
+    """Waves of a staircase whose buffer bends by bend at the bottom level and whose hold drops pedestal."""
+    time = np.arange(0.0, p.START + len(p.LEVELS) * p.CURVE_STEP + 50e-9, 1e-9)
+    source, fol, hld, vout = (np.zeros_like(time) for _ in range(4))
+    for index, level in enumerate(p.LEVELS):
+        begin = p.START + index * p.CURVE_STEP
+        inside = time >= begin
+        source[inside] = level
+        fol[inside] = level + 0.4e-3
+        held = time >= begin + p.CURVE_CLOSE
+        hld[inside] = level + 0.4e-3
+        hld[held] = level + 0.4e-3 + pedestal + drift * (time[held] - begin - p.CURVE_CLOSE) / 1e-6
+        vout[inside] = hld[inside] + (bend if index == 0 else 0.0)
+    return time, source, fol, hld, vout
+
+
+def test_curve_parameters():
+    print("curves read from a staircase")
+    curves = p.curve_parameters(*staircase_record(bend=-3e-3))
+    assert curves["follower_out_2"] - curves["follower_in_2"] == pytest.approx(0.4e-3, abs=1e-9)
+    assert curves["hold_out_3"] - curves["hold_in_3"] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert curves["buffer_out_0"] - curves["buffer_in_0"] == pytest.approx(-3e-3, abs=1e-9)
+    assert curves["buffer_out_5"] - curves["buffer_in_5"] == pytest.approx(0.0, abs=1e-9)
+    assert set(curves) == set(p.CURVES)
+
+
+def test_curve_parameters_reject_a_leaking_hold():
+    print("curves from a staircase whose held level drifts")
     with pytest.raises(p.MeasurementError):
-        p.line([0.75, 0.75], [0.1, 0.2])
-    with pytest.raises(p.MeasurementError):
-        p.line([0.75], [0.1])
+        p.curve_parameters(*staircase_record(drift=1e-3))
 
 
 # the model's RCN and the end fit
@@ -137,7 +172,9 @@ def test_frame_plan():
     assert all(len(digits) == p.DIGITS for digits in p.PATTERNS.values())
     assert p.OPENING < p.TRACK < p.READ < p.CLOSE < p.FRAME
     assert p.CLOSE - p.TRACK >= 2 * p.PERIOD
-    assert p.HELD < p.BUFFER_READ < p.TRACK
+    assert p.HELD < p.TRACK
+    assert p.TRACK < p.CLOSE - p.NARROW_LEAD < p.READ
+    assert p.CURVE_TRACK < p.CURVE_CLOSE - p.NARROW_LEAD < p.CURVE_CLOSE + p.CURVE_HELD < p.CURVE_READ < p.CURVE_STEP
     assert {digits[-1] for digits in p.PATTERNS.values()} == {0, 1}
     levels = [p.model_rcn(p.PATTERNS[name], ideal()) for name in p.ORDER[:-1]]
     print("held levels", " ".join(f"{level:.3f}" for level in levels))
