@@ -61,10 +61,10 @@ RESOLUTION = 0.1e-3
 STROBE_AT = 30e-9
 
 # Curves: each level is tracked, held and read in its own stretch of a staircase.
-CURVE_STEP = 1.6e-6
+CURVE_STEP = 1.0e-6
 CURVE_TRACK = 0.1e-6
-CURVE_CLOSE = 0.9e-6
-CURVE_READ = 1.55e-6
+CURVE_CLOSE = 0.55e-6
+CURVE_READ = 0.95e-6
 CURVE_HELD = 0.15e-6
 MIDDLE = 0.65
 
