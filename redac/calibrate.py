@@ -1,13 +1,21 @@
 """Trim procedure: dichotomic radix search with chopping"""
 
 import argparse
+import functools
+import math
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 from redac import arith
 
 BITS = 9
-PASSES = ((0, 0), (1, 0), (0, 1), (1, 1))
+STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
+ROUNDS = 4
+PASSES = STATES * ROUNDS
+
+# Passes repeat the same trial words, and each code takes 32 conversions in both forms.
+calibration_code = functools.lru_cache(maxsize=None)(arith.calibration_code)
 
 
 def too_small(decision, order):
@@ -25,7 +33,7 @@ def search_pass(tester, chop, order, report=print):
     word = 0
     for bit in range(BITS - 1, -1, -1):
         trial = word | 1 << bit
-        code = arith.calibration_code(trial)
+        code = calibration_code(trial)
         tester.set_trim(trial)
         decision = tester.calibration(code, chop, order)
         keep = too_small(decision, order)
@@ -36,8 +44,20 @@ def search_pass(tester, chop, order, report=print):
     return word
 
 
+def nearest(words):
+    """The word to store from the floor words of the passes.
+
+    Each pass ends on the floor of its null, so the mean of the floors lies half a step below the
+    null where noise spreads them; half a step is added back and the sum rounded, halves going up.
+    """
+    if not words or any(not isinstance(word, int) or not 0 <= word < 1 << BITS for word in words):
+        raise ValueError(f"floor words {words!r} are not {BITS}-bit words")
+    centre = Fraction(sum(words), len(words)) + Fraction(1, 2)
+    return min(math.floor(centre + Fraction(1, 2)), (1 << BITS) - 1)
+
+
 def search(tester, report=print):
-    """The word to store, the rounded mean of the four passes, and the four words.
+    """The word to store, and the floor words of the sixteen passes.
 
     The tester needs set_trim(word), which returns once READY shows the table built, and
     calibration(code, chop, order), which runs one calibration cycle and returns DECISION.
@@ -45,8 +65,8 @@ def search(tester, report=print):
     words = []
     for chop, order in PASSES:
         words.append(search_pass(tester, chop, order, report))
-        report(f"pass chop {chop} order {order}: word {words[-1]}")
-    return (sum(words) + len(words) // 2) // len(words), words
+        report(f"pass {len(words)} chop {chop} order {order}: word {words[-1]}")
+    return nearest(words), words
 
 
 def main(argv=None):

@@ -95,7 +95,7 @@ class Model:
         return json.loads(result.read_text())
 
     def search(self, parameters, seed=1):
-        """The trim procedure on the model: the word to store and the words of the four passes."""
+        """The trim procedure on the model: the word to store and the floor words of the sixteen passes."""
         found = self.run({"kind": "search"}, parameters, seed)
         return found["word"], found["words"]
 
