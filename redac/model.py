@@ -8,7 +8,7 @@ from redac import linearity, modelsim, parameters, top
 TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (3.0, 3.3, 3.6)
 TRIM_POINT = (27, 3.3)
-SEED = 1
+SEEDS = tuple(range(1, 9))
 # Three worker processes: the nine points take a third of the time when cores are free, as in
 # the planted-fault runs, and the same CPU time when they are not.
 WORKERS = 3
@@ -61,32 +61,78 @@ def summary(inl, dnl):
     }
 
 
-def run(environment, measure, write, model, workers=WORKERS):
-    files = measure_points(environment, measure, write, workers)
+def search_seeds(model, path, seeds=SEEDS):
+    """The stored word of the search for each noise seed."""
+    words = {}
+    for seed in seeds:
+        words[seed], floors = model.search(path, seed)
+        print(f"note: seed {seed} passes ended on {', '.join(str(each) for each in floors)}")
+        print(f"seed_{seed}_word = {words[seed]}", flush=True)
+    return words
 
-    # trim at 27 C and 3.3 V as a tester would
-    word, words = model.search(files[TRIM_POINT], SEED)
-    print(f"note: the four passes found the words {', '.join(str(each) for each in words)}")
-    print(f"word = {word}", flush=True)
 
-    # static linearity with the word held, noise off as after averaging
-    inl, dnl = {}, {}
+def static(environment, model, files, word, keep):
+    """INL and DNL by point with the word held and the noise off, as after averaging, and the levels at the trim point."""
+    inl, dnl, trim_levels = {}, {}, None
     for point, path in files.items():
         silent = path.with_name(path.stem + "_silent.params")
-        levels = model.transfer(silent, word, seed=SEED)
-        write_levels(environment.folder / f"levels_{point_name(point)}.txt", levels)
+        levels = model.transfer(silent, word)
+        if point == TRIM_POINT:
+            trim_levels = levels
+        if keep:
+            write_levels(environment.folder / f"levels_{point_name(point)}.txt", levels)
         inl[point], inl_code = linearity.inl(levels)
         dnl[point], dnl_code = linearity.dnl(levels)
-        name = point_name(point)
+        name = f"word_{word}_{point_name(point)}"
         print(f"{name}_inl_lsb = {inl[point]:.4f}")
         print(f"{name}_dnl_lsb = {dnl[point]:.4f}")
         print(f"note: {name} worst INL at code {inl_code}, worst DNL at the step to code {dnl_code}", flush=True)
+    return summary(inl, dnl), trim_levels
 
-    # sine at the trim point, noise on
-    samples = model.sine(files[TRIM_POINT], word, seed=SEED)
-    (environment.folder / "sine.txt").write_text("".join(f"{volts:.9f}\n" for volts in samples))
-    sndr = linearity.sndr(samples, linearity.SINE_CYCLES)
-    return word, summary(inl, dnl), sndr
+
+def worst_by_word(figures, words):
+    """Each figure's worst over the searched words, with the word that gave it."""
+    worst = {}
+    for name in ("inl_lsb", "dnl_lsb", "dnl_temp_lsb"):
+        word, value = linearity.worst({word: figures[word][name] for word in words})
+        worst[name] = value
+        print(f"note: {name} is worst at word {word}")
+    return worst
+
+
+def run(environment, measure, write, model, workers=WORKERS, seeds=SEEDS):
+    files = measure_points(environment, measure, write, workers)
+
+    # trim at 27 C and 3.3 V as a tester would, once for each noise seed
+    words = search_seeds(model, files[TRIM_POINT], seeds)
+    distinct = sorted(set(words.values()))
+    first = words[seeds[0]]
+    print(f"note: {len(seeds)} seeds found the words {', '.join(str(word) for word in distinct)}")
+
+    # Judge each word that a seed found. The levels and the sine written for the curves are those of
+    # the first seed's word.
+    figures, trim_levels = {}, {}
+    for word in distinct:
+        figures[word], trim_levels[word] = static(environment, model, files, word, word == first)
+    worst = worst_by_word(figures, distinct)
+
+    # Convert the sine at the trim point with the noise of the first seed that found the word. The model
+    # without noise keeps no state from one frame to the next, so its record is read from the levels.
+    sndr, silent_sndr = {}, {}
+    for word in distinct:
+        seed = min(seed for seed in seeds if words[seed] == word)
+        samples = model.sine(files[TRIM_POINT], word, seed=seed)
+        if word == first:
+            (environment.folder / "sine.txt").write_text("".join(f"{volts:.9f}\n" for volts in samples))
+        sndr[word] = linearity.sndr(samples, linearity.SINE_CYCLES)
+        silent_sndr[word] = linearity.sndr([trim_levels[word][code] for code in modelsim.sine_codes()],
+                                           linearity.SINE_CYCLES)
+        print(f"word_{word}_sndr_db = {sndr[word]:.3f}")
+        print(f"word_{word}_sndr_silent_db = {silent_sndr[word]:.3f}", flush=True)
+    low, worst["sndr_db"] = linearity.worst(sndr, key=lambda value: -value)
+    worst["sndr_silent_db"] = silent_sndr[low]
+    print(f"note: sndr_db is worst at word {low}, found by seed {', '.join(str(s) for s in seeds if words[s] == low)}")
+    return words, worst
 
 
 def main():
@@ -94,12 +140,12 @@ def main():
     environment = top.Environment.from_signoff()
     model = modelsim.Model(environment.folder)
     try:
-        word, figures, sndr = run(environment, parameters.measure, parameters.write, model)
+        words, figures = run(environment, parameters.measure, parameters.write, model)
     except (modelsim.ModelError, linearity.MeasurementError, ValueError, OSError) as error:
         raise SystemExit(f"error: {error}") from None
+    print(f"word = {words[SEEDS[0]]}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"sndr_db = {sndr:.3f}")
+        print(f"{name} = {value:.{3 if name.endswith('_db') else 4}f}")
     print(f"cpu_s = {modelsim.cpu_seconds() - start:.1f}")
     return 0
 

@@ -150,24 +150,45 @@ def test_point_names():
 
 
 def test_model_bench_trims_at_27_c_and_holds_the_word(tmp_path, capsys):
-    print("running the model bench on the ideal model with tau drifting 0.3% at -40 and 105 C")
+    print("running the model bench on the ideal model with tau drifting 0.3% at -40 and 105 C, two seeds")
     ideal = parameters.read(CASES / "model" / "ideal.params")
     measured = []
 
     def measure(environment, temperature, avdd, parts="all"):
         measured.append((temperature, avdd))
         drift = 1 + 0.003 * (temperature != 27) + 0.0005 * (avdd - 3.3)
-        return dict(ideal, tau_high=ideal["tau_high"] * drift, tau_low=ideal["tau_low"] * drift)
+        return dict(ideal, tau_high=ideal["tau_high"] * drift, tau_low=ideal["tau_low"] * drift, noise_comparator=0.15e-3)
 
     environment = top.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 3.3, 1.2)
-    word, figures, sndr = model.run(environment, measure, parameters.write, modelsim.Model(tmp_path), workers=1)
+    words, figures = model.run(environment, measure, parameters.write, modelsim.Model(tmp_path), workers=1, seeds=(1, 2))
     printed = capsys.readouterr().out
     assert len(measured) == 9 and set(measured) == {(t, v) for t in (-40, 27, 105) for v in (3.0, 3.3, 3.6)}
-    assert word == modelsim.Model(tmp_path / "again").search(tmp_path / "model_27c_3v3.params")[0]
-    assert "m40c_3v0_inl_lsb = " in printed and "105c_3v6_dnl_lsb = " in printed
+    assert set(words) == {1, 2}
+    assert words[2] == modelsim.Model(tmp_path / "again").search(tmp_path / "model_27c_3v3.params", 2)[0]
+    assert "seed_1_word = " in printed and "seed_2_word = " in printed
+    assert f"word_{words[1]}_m40c_3v0_inl_lsb = " in printed and f"word_{words[1]}_105c_3v6_dnl_lsb = " in printed
     assert figures["inl_lsb"] > 1.0 > figures["dnl_lsb"]
     assert figures["dnl_temp_lsb"] > figures["dnl_lsb"]
-    assert 58 < sndr < 63
+    assert 58 < figures["sndr_db"] <= figures["sndr_silent_db"]
+
+
+@pytest.mark.parametrize("sndr, expected", [({261: 57.0, 262: 58.5}, 261), ({261: 58.5, 262: 57.0}, 262)])
+def test_model_bench_takes_the_lowest_sndr_of_the_words(sndr, expected):
+    assert linearity.worst(sndr, key=lambda value: -value) == (expected, 57.0)
+
+
+def test_silent_model_keeps_no_state_between_frames(tmp_path):
+    print("converting a sine and a ramp on the model without noise, with the follower's lag and RCN's bends on")
+    values = dict(parameters.read(CASES / "model" / "ideal.params"), follower_tau=12.5e-9, cap_coefficient=-0.0045,
+                  end_step_high=-6.6e-3, end_step_low=-6.7e-3, hold_pedestal=-0.15e-3, hold_pedestal_slope=0.09e-3,
+                  follower_offset=1.8e-3, buffer_offset=-0.78e-3)
+    path = tmp_path / "silent.params"
+    parameters.write(path, values)
+    simulator = modelsim.Model(tmp_path)
+    levels = simulator.transfer(path, 261)
+    samples = simulator.sine(path, 261)
+    looked_up = [levels[code] for code in modelsim.sine_codes()]
+    assert max(abs(sample - level) for sample, level in zip(samples, looked_up)) < 1e-9
 
 
 def test_model_bench_stops_when_a_point_cannot_be_measured(tmp_path):
