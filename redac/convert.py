@@ -1,10 +1,11 @@
 """Convert bench: the whole macro on transistors converts codes and compares a pair."""
 
+import os
 import sys
 
 import numpy as np
 
-from redac import arith, top, trim
+from redac import arith, modelsim, top, trim
 from redac.top import PERIOD, READ_VOUT, Frame, frame_start
 
 PAIR_LOW = 300
@@ -79,12 +80,38 @@ def decision_errors(found):
     return sum((not done) + (decision != expected) for _, done, decision, expected in found)
 
 
+def model_vout_error(model_levels, transistor_levels):
+    """Worst |VOUT of the model - VOUT of the transistors| in LSB over (code, volts) readings, and its code."""
+    model_levels, transistor_levels = list(model_levels), list(transistor_levels)
+    if not transistor_levels or [code for code, _ in model_levels] != [code for code, _ in transistor_levels]:
+        raise ValueError(f"the model's codes {model_levels!r} do not match the transistors' {transistor_levels!r}")
+    errors = {}
+    for (code, model), (_, transistor) in zip(model_levels, transistor_levels):
+        if not (np.isfinite(model) and np.isfinite(transistor)):
+            raise ValueError(f"code {code} has no level from both ({model!r}, {transistor!r})")
+        errors[code] = max(errors.get(code, 0.0), abs(model - transistor) / arith.LSB)
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst
+
+
 def main():
+    start = modelsim.cpu_seconds()
     environment = top.Environment.from_signoff()
-    tau, word = trim.corner_word(environment)
-    print(f"tau_ns = {tau * 1e9:.3f}")
-    print(f"word = {word}")
-    print("note: the word is the nearest to exp(-T/tau) of the nominal core, not yet the word of the radix search on the model")
+
+    # redac.parameters takes nominal_header from the trim bench, so it is imported only here
+    from redac import parameters
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"error: SIGNOFF_TEMP does not give the corner's temperature: {error!r}") from None
+
+    # search the corner's word on the model, from this run's own block parameters
+    model = modelsim.Model(environment.folder)
+    try:
+        files = trim.corner_parameters(environment, parameters.measure, parameters.write, temperature)
+        word = trim.searched_word(model, files[0])
+    except (modelsim.ModelError, ValueError, OSError) as error:
+        raise SystemExit(f"error: {error}") from None
 
     # run until VOUT of the last normal code is read
     code, frames = schedule(word)
@@ -109,11 +136,23 @@ def main():
     for frame, done, decision, expected in found:
         print(f"pair compare ending at frame {frame}: done {done}, decision {decision}, expected {expected}")
 
+    # Convert the same codes on the model at the same word. The transistors make no noise in a transient,
+    # so the model runs with its noise off.
+    try:
+        codes = [level_code for level_code, _ in at_vout]
+        model_levels = list(zip(codes, model.transfer(files[1], word, codes)))
+        vout_model_error, worst_code = model_vout_error(model_levels, at_vout)
+    except (modelsim.ModelError, ValueError) as error:
+        raise SystemExit(f"error: {error}") from None
+    print("model vout: " + ", ".join(f"code {level_code} at {volts:.6f} V" for level_code, volts in model_levels))
+
     print(f"fol_error_lsb = {fol_error:.4f}")
     print(f"vout_error_lsb = {vout_error:.4f}")
     print(f"code_error_lsb = {max(fol_error, vout_error):.4f}")
     print(f"decision_errors = {decision_errors(found)}")
-    print(f"cpu_s = {top.cpu_seconds():.1f}")
+    print(f"note: the model's VOUT is furthest from the transistors' at code {worst_code}")
+    print(f"model_vout_error_lsb = {vout_model_error:.4f}")
+    print(f"cpu_s = {modelsim.cpu_seconds() - start:.1f}")
     return 0
 
 

@@ -7,10 +7,8 @@ import sys
 import numpy as np
 
 from redac import arith, modelsim, pair, top
-from redac import tau as taufit
-from redac.top import PERIOD, READ_FOL, Frame, frame_start
+from redac.top import Frame
 
-NOMINAL_TAU = 193e-9
 SEED = 1
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(\w+?)_mismatch\s*$", re.IGNORECASE)
 STATISTICAL = re.compile(r"_mismatch|_stat\b|_mm\b|mc_(mm|pr)_switch", re.IGNORECASE)
@@ -27,68 +25,6 @@ def nominal_header(text):
     if not any(line.lower().startswith(".lib ") for line in lines):
         raise ValueError("the header loads no model library")
     return "\n".join(lines) + "\n"
-
-
-def tau_deck(environment, header):
-    """The core alone, its driver held high after a reset, so that RCN relaxes with tau."""
-    avdd = environment.avdd
-    edge = top.EDGE
-    start = 1000e-9
-    switch = start - PERIOD / 2
-    return "\n".join([
-        "* core step for tau",
-        f".include {header}",
-        f".include {environment.netlist}",
-        *top.supplies(environment),
-        f"VCK CK_S 0 pulse(0 {avdd} {PERIOD:.4g} {edge} {edge} {PERIOD / 2 - edge:.4g} {PERIOD:.4g})",
-        "RCK CK_S CK 1k",
-        f"VEN EN_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
-        "REN EN_S EN 1k",
-        f"VD D_S 0 pwl(0 0 {switch:.9g} 0 {switch + edge:.9g} {avdd})",
-        "RD D_S D 1k",
-        f"VCONNECT CONNECT_S 0 pwl(0 0 {switch:.9g} 0 {switch + edge:.9g} {avdd})",
-        "RCONNECT CONNECT_S CONNECT 1k",
-        f"VRST RST_S 0 pwl(0 0 {top.RAMP:.4g} {avdd} {switch:.9g} {avdd} {switch + edge:.9g} 0)",
-        "RRST RST_S RST 1k",
-        "RLOW LOW 0 1k",
-        "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
-        "XPBUF IB_BUF IB_BUF AVDD AVDD sg13_hv_pmos w=4u l=2u",
-        "XCORE EN D CONNECT CK RST LOW LOW LOW VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
-        "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
-        f"VHOLD HOLD_S 0 pwl(0 0 {top.RAMP:.4g} {avdd})",
-        "RHOLD HOLD_S HOLD 1k",
-        "XHOLD FOL HLD HOLD HOLD AVDD 0 redac_hold",
-        ".control",
-        "set num_threads=1",
-        f"option {top.OPTIONS}",
-        f"tran 0.5n {start + 8 * NOMINAL_TAU:.4g} 0 2n uic",
-        "wrdata tau.txt v(RCN)",
-        ".endc",
-        ".end",
-    ]), start
-
-
-def corner_word(environment):
-    """tau of the nominal core (the corner's models with mismatch off) and the word nearest to exp(-T/tau).
-
-    Every mismatch sample of a corner must be trimmed with one word, so the step is never run on the sample's own part.
-    """
-    try:
-        header = nominal_header(environment.header.read_text())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"error: nominal header from {environment.header}: {error}") from None
-    path = environment.folder / "nominal.spice"
-    path.write_text(header)
-
-    text, start = tau_deck(environment, path)
-    top.run(environment, text, "tau")
-    time, waves = top.columns(environment.folder / "tau.txt", ["rcn"])
-    grid = np.linspace(start + 20e-9, start + 5 * NOMINAL_TAU, 400)
-    try:
-        tau = taufit.fit_exponential(grid, np.interp(grid, time, waves["rcn"]))[0]
-    except taufit.MeasurementError as error:
-        raise SystemExit(f"error: tau of the core: {error}") from None
-    return tau, arith.word_from_tau(tau)
 
 
 def schedule(word):
@@ -117,15 +53,29 @@ def model_error(model_levels, transistor_levels):
 
 
 def corner_parameters(environment, measure, write, temperature):
-    """Block parameters of the corner's nominal part (measure drops the mismatch sections), written with noise and without."""
+    """Every block parameter of the corner's nominal part (measure drops the mismatch sections), written with noise and without.
+
+    The comparator's offset and noise and the follower's and buffer's noise are measured too, so that this
+    search is the one that the model bench runs.
+    """
     print(f"measuring the blocks of the nominal part at {temperature:g} C, {environment.avdd:.2f} V", flush=True)
-    parameters = measure(environment, temperature, environment.avdd, parts="rc")
+    parameters = measure(environment, temperature, environment.avdd)
     files = environment.folder / "trim.params", environment.folder / "trim_silent.params"
     write(files[0], parameters)
     write(files[1], modelsim.silent(parameters))
-    print(f"tau_high_ns = {parameters['tau_high'] * 1e9:.4f}")
-    print(f"tau_low_ns = {parameters['tau_low'] * 1e9:.4f}")
+    for name in ("tau_high", "tau_low"):
+        print(f"{name}_ns = {parameters[name] * 1e9:.4f}")
+    for name in ("comparator_offset", "noise_follower", "noise_buffer", "noise_comparator"):
+        print(f"{name}_mv = {parameters[name] * 1e3:.4f}")
     return files
+
+
+def searched_word(model, path, seed=SEED):
+    """The word that the search stores on the model, with the floor words of its passes printed."""
+    word, floors = model.search(path, seed)
+    print(f"note: the {len(floors)} passes ended on {', '.join(str(each) for each in floors)}")
+    print(f"word = {word}", flush=True)
+    return word
 
 
 def main():
@@ -146,11 +96,9 @@ def main():
     model = modelsim.Model(environment.folder)
     try:
         files = corner_parameters(environment, parameters.measure, parameters.write, temperature)
-        word, words = model.search(files[0], SEED)
+        word = searched_word(model, files[0])
     except (modelsim.ModelError, ValueError, OSError) as error:
         raise SystemExit(f"error: {error}") from None
-    print(f"note: the four passes found the words {', '.join(str(each) for each in words)}")
-    print(f"word = {word}", flush=True)
 
     # Convert both forms on the core. The logic's part is exact arithmetic, and the whole macro with
     # its logic in d_cosim took four times as long for FOL levels within 0.07 mV of these.

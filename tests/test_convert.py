@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from redac import convert, top
+from redac import arith, convert, top
 from redac.top import FRAME, PERIOD, frame_start
 
 LSB = 1.0 / 1023
@@ -134,3 +134,30 @@ def test_decisions_refuse_a_record_that_ends_early():
     keep = time < frame_start(7)
     with pytest.raises(SystemExit):
         convert.decisions(time[keep], {name: wave[keep] for name, wave in waves.items()}, DVDD)
+
+
+def test_model_vout_error_known_answer():
+    print("checking a model 0.4 LSB above the transistors at code 300")
+    lsb = arith.LSB
+    transistors = [(0, 0.2500), (1023, 1.2500), (300, 0.5500)]
+    model = [(0, 0.2500), (1023, 1.2500), (300, 0.5500 + 0.4 * lsb)]
+    assert convert.model_vout_error(model, transistors) == (pytest.approx(0.4, abs=1e-9), 300)
+
+
+@pytest.mark.parametrize("first, second, code", [(0.3, -0.45, 1023), (-0.45, 0.3, 0)])
+def test_model_vout_error_picks_the_worst_code_in_either_order(first, second, code):
+    lsb = arith.LSB
+    transistors = [(0, 0.25), (1023, 1.25), (300, 0.55)]
+    model = [(0, 0.25 + first * lsb), (1023, 1.25 + second * lsb), (300, 0.55)]
+    assert convert.model_vout_error(model, transistors) == (pytest.approx(0.45, abs=1e-9), code)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([(0, 0.25), (1023, 1.25)], [(0, 0.25), (1023, 1.25), (300, 0.55)]),
+    ([(0, 0.25), (300, 0.55), (1023, 1.25)], [(0, 0.25), (1023, 1.25), (300, 0.55)]),
+    ([(0, 0.25), (1023, float("nan")), (300, 0.55)], [(0, 0.25), (1023, 1.25), (300, 0.55)]),
+    ([], []),
+])
+def test_model_vout_error_refuses_missing_or_garbled_levels(model, transistors):
+    with pytest.raises(ValueError):
+        convert.model_vout_error(model, transistors)

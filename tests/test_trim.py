@@ -136,3 +136,21 @@ def test_run_fails_when_trtol_1_stalls_too(tmp_path, monkeypatch, deck):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(SystemExit):
         top.run(environment(tmp_path), deck)
+
+
+def test_trim_search_gets_the_corner_s_full_parameters(tmp_path, capsys):
+    print("checking that the trim bench measures the comparator and the noise before it searches")
+    from redac import modelsim, parameters
+    calls = []
+
+    def measure(environment, temperature, avdd, **options):
+        calls.append(options)
+        return dict(parameters.read(Path(__file__).parent / "cases" / "model" / "ideal.params"),
+                    comparator_offset=0.4e-3, noise_follower=0.3e-3, noise_buffer=0.1e-3, noise_comparator=0.07e-3)
+
+    noisy, silent = trim.corner_parameters(environment(tmp_path), measure, parameters.write, 27.0)
+    assert calls == [{}]
+    assert parameters.read(noisy)["noise_follower"] == pytest.approx(0.3e-3)
+    assert parameters.read(noisy)["comparator_offset"] == pytest.approx(0.4e-3)
+    assert all(parameters.read(silent)[name] == 0.0 for name in modelsim.NOISE)
+    assert "comparator_offset_mv = 0.4000" in capsys.readouterr().out
