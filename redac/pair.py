@@ -27,6 +27,7 @@ def controls(frames, avdd):
     clock 19, and the second a compare frame, whose hold keeps the first level.
     """
     enable, data, connect, reset, hold = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)], [(0.0, 1)]
+    narrow = [(0.0, 1)]
     reset.append((START - PERIOD + 2e-9, 1))
     for index, digits in enumerate(frames):
         start = frame_start(index)
@@ -40,8 +41,10 @@ def controls(frames, avdd):
             enable.append((launch, int(clock < 17 or clock == CLOCKS - 1)))
         if index == 0:
             hold += [(start + 17.5 * PERIOD, 0), (start + 19.5 * PERIOD, 1)]
+            narrow += [(start + 17.5 * PERIOD, 0), (start + 18.5 * PERIOD, 1)]
     return "\n".join(pwl_source(name, points, avdd) for name, points in
-                     (("EN", enable), ("D", data), ("CONNECT", connect), ("RST", reset), ("HOLD", hold)))
+                     (("EN", enable), ("D", data), ("CONNECT", connect), ("RST", reset), ("HOLD", hold),
+                      ("NARROW", narrow)))
 
 
 def deck(environment, header, frames):
@@ -61,7 +64,7 @@ def deck(environment, header, frames):
         "XBIAS IB_FOL IB_BUF IB_CMP AVDD 0 redac_bias",
         "XCORE EN D CONNECT CK RST LOW LOW CMP_EN VREFH VREFL RCN HLD FOL IB_CMP OUT AVDD 0 redac_core",
         "XFOL RCN FOL FOL IB_FOL AVDD 0 redac_follower",
-        "XHOLD FOL HLD HOLD HOLD AVDD 0 redac_hold",
+        "XHOLD FOL HLD HOLD NARROW AVDD 0 redac_hold",
         "XBUF HLD VOUT VOUT IB_BUF AVDD 0 redac_buffer",
         "XCL VOUT 0 cap_cmim w=36.5u l=36.5u",
         "XCOUT OUT 0 cap_cmim w=3u l=3u",
