@@ -28,7 +28,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u
 * the bias and the buffer. The run log must show no gmin or source stepping failure.
 .nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
 + v(ibcmp)={vdd-1.1} v(fol)={level} v(hld)={level} v(vout)={level} v(fb)={level}
-+ v(xbuf.z)={level} v(xbuf.s)={level+0.85} v(xbuf.x)=0.72 v(xbuf.x1)=0.8
++ v(xbuf.z)={level} v(xbuf.s)={level+1.3} v(xbuf.x)=0.72 v(xbuf.x1)=0.8
 
 .control
 set wr_singlescale
