@@ -4,8 +4,8 @@
 * bias reference
 * XMB, XMT and XM6 are long, so that their current noise, which reaches VOUT
 * through the output stage, stays small.
-XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=2u l=4u
-XMT S IBIAS AVDD AVDD sg13_hv_pmos w=3u l=4u            ; 7.5 uA tail
+XMB IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=2u l=8u
+XMT S IBIAS AVDD AVDD sg13_hv_pmos w=3u l=8u            ; 7.5 uA tail
 
 * input stage
 * The pair's wells go to AVDD, not to S. The body effect raises the pair's Vsg by about 0.7 V
@@ -17,19 +17,20 @@ XMT S IBIAS AVDD AVDD sg13_hv_pmos w=3u l=4u            ; 7.5 uA tail
 * few hundred nA from the hold, which FOL must supply through the switch.
 XM1 X1 FB S AVDD sg13_hv_pmos w=8u l=1u
 XM2 X IN S AVDD sg13_hv_pmos w=8u l=1u
-XM3 X1 X1 VSS VSS sg13_hv_nmos w=8u l=6u                ; long for gain at 0.25 V out
-XM4 X X1 VSS VSS sg13_hv_nmos w=8u l=6u
+XM3 X1 X1 VSS VSS sg13_hv_nmos w=8u l=4u
+XM4 X X1 VSS VSS sg13_hv_nmos w=8u l=4u
 
-* output stage, 25 uA
+* output stage, about 24 uA
 XM5 OUT X VSS VSS sg13_hv_nmos w=150u l=2.5u ng=6    ; low Vdsat keeps the gain at 0.25 V out
-XM6 OUT IBIAS AVDD AVDD sg13_hv_pmos w=10u l=4u         ; five times XMB
+XM6 OUT IBIAS AVDD AVDD sg13_hv_pmos w=10u l=8u         ; five times XMB
 
 * Miller compensation
-* A rising full-scale step is limited by XM6's 25 uA into the load and overshoots by about
-* 40 mV at typical, which is gone before the hold opens. Falling steps do not overshoot.
-* The nulling resistor is kept small because its own noise reaches VOUT.
-XCC Z X cap_cmim w=25u l=25u                            ; 0.94 pF
-XRZ OUT Z VSS rppd w=0.5u l=24u                         ; about 12 kOhm
+* A rising full-scale step is limited by XM6's 24 uA into the load and overshoots. Keep the
+* capacitor at 0.79 pF, because at 0.94 pF the overshoot still ran when the hold opened at
+* slow_cold and moved HLD by 0.67 mV. The nulling resistor is short because its own noise
+* reaches VOUT. Falling steps do not overshoot.
+XCC Z X cap_cmim w=23u l=23u                            ; 0.79 pF
+XRZ OUT Z VSS rppd w=0.5u l=30u                         ; about 15 kOhm
 
 * estimated wire loads
 CWX X VSS 3f
