@@ -20,7 +20,7 @@ The buffer_line bench now sweeps HLD through the tracking hold from 0.24 to 1.25
 | present design, pair's wells on AVDD | 0.010, 0.005, 0.038 | |
 
 The first row comes from a DC sweep of the same circuit in a scratch deck, and the last from
-the buffer_line bench through `signoff sim`, both run outside CI on the schematic. With the wells on AVDD the body effect raises the pair's Vsg by
-about 0.7 V at 0.24 V in, and the pair stays saturated down to the bottom at every corner
-without extra current. The supply moves VOUT - HLD by 0.03 to 0.07 mV between 3.0 and 3.6 V,
+the buffer_line bench through `signoff sim`, both run outside CI on the schematic. With the
+wells on AVDD the body effect raises the pair's Vsg by about 0.7 V at 0.24 V in, and the pair
+stays saturated down to the bottom at every corner without extra current. The supply moves VOUT - HLD by 0.03 to 0.07 mV between 3.0 and 3.6 V,
 as an offset and a gain that the line takes up.

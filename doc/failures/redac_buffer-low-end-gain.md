@@ -9,11 +9,11 @@ output. The design before the present one read 72.5 dB at fast_hot in the buffer
 and the row stayed open.
 
 Part of the loss was the input pair, not the output device. With its wells on its sources,
-the pair's drains, held at the NMOS mirror's gate voltage, sat only 0.26 to 0.33 V above the
-gates at 0.25 V, at the edge of saturation. Tying the pair's wells to AVDD raises its
+the pair had only 0.26 to 0.33 V across it at 0.25 V, because its drains are held at the NMOS
+mirror's gate voltage, and it ran at the edge of saturation. Tying the pair's wells to AVDD raises its
 threshold by the body effect, which cured the bend of the transfer (see the note Buffer
 transfer bent at the bottom of the span) and lifted the loop gain at 0.25 V at fast_hot to
-78.1 dB. Longer mirror devices and a wider output NMOS gave the rest.
+78.1 dB. A wider output NMOS gave the rest.
 
 Loop gain at 0.25 V and the worst phase margin at fast_hot, from the buffer_loop deck run
 outside CI on the schematic with each change, the wells on AVDD throughout:
