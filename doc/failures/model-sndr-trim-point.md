@@ -12,4 +12,16 @@ Attempts, each with the model bench at typical unless named:
 2. The driver's edges made to meet (note on DRV rising later than it falls), which brought the DNL after trim to 0.89 LSB: 55.64, 55.04 and 55.69 dB at typical, slow_cold and fast_hot.
 3. Both hold switches and their dummies at half width, to halve the noise bandwidth: the follower's share fell only to 0.30 mV and the buffer's to 0.07 mV, and SNDR rose to 56.38 dB, but the follower then settled only to 0.29 mV at slow_cold against 0.1 mV (bench follower_settle), the hold testbench found no operating point at slow_cold, and DNL rose to 0.92 LSB. The change was taken back.
 
+## At the searched words
+
+The bench now converts the sine at each word that the search stores for 8 noise seeds, and prints the record without noise beside it (sndr_silent_db, quantisation included). The search stores the nearest word (note on the trim search's floor word). The figures below come from the model bench, run with signoff sim outside CI, before the follower's, hold's and buffer's curves entered the model:
+
+| corner | words (seeds) | SNDR at the worst word | without noise | SNDR at the other word | without noise |
+|---|---|---|---|---|---|
+| typical | 270 (1, 2, 5, 6, 8), 271 (3, 4, 7) | 56.27 dB at 270 | 59.31 dB | 56.52 dB | 59.73 dB |
+| slow_cold | 422 (all but 4), 423 (4) | 55.91 dB at 422 | 57.93 dB | 56.40 dB | 58.84 dB |
+| fast_hot | 84 (1, 2, 6, 7), 85 (3, 4, 5, 8) | 55.69 dB at 84 | 59.55 dB | 55.85 dB | 59.91 dB |
+
+The model without noise puts the null at 270.4, 422.3 and 84.5 (V_A - V_B on the calibration cycle at the words either side), so every seed stored the nearest word or its neighbour, and at fast_hot the two lie within 2 uV of a half step. At typical the nearest word reads 0.6 dB more than the floor word 269 of the earlier search and meets the 56 dB row, but slow_cold and fast_hot still miss it, and every corner stays 1.2 to 1.8 dB under the 57.5 dB aim. Without noise the record misses the 59.7 dB aim at typical and slow_cold by 0.4 and 1.8 dB, so the static error of the transfer at 27 C is too large there as well as the noise.
+
 The row sndr stays open after these attempts. More output current would not help, since the output devices make 1% of the sampled noise. Meeting the row needs less noise from the follower's front end and bias branches, and a narrower noise bandwidth as the hold opens, at the same settling.

@@ -1,0 +1,13 @@
+# Trim search stored the floor of the null
+
+The trim procedure searches the nine bits of the word MSB first and keeps a bit while V_A > V_B. Each pass therefore ends on the floor of its null, not on the nearest word, and the rounded mean of the four passes was still a floor. At typical the four passes ended on 269, 269, 269 and 270 and stored 269 (model bench, signoff sim outside CI), while the model's calibration cycle without noise reads V_A - V_B of +0.601 mV at 269, +0.130 mV at 270 and -0.197 mV at 271, so the null lies at 270.4. One word step is worth up to 0.57 mV of V_A - V_B at fast_hot, 0.4 LSB of DNL and up to 3 dB of SNDR (architecture, Error budget).
+
+## Fix
+
+The procedure now runs sixteen passes, four in each CHOP and ORDER state, takes the mean of their floor words, adds half a step and rounds, halves going up. Where noise spreads the floors about the null, their mean lies half a step below it, so the sum rounds to the nearest word. The model bench at typical now stores 270 for five of its 8 noise seeds and 271 for three, at slow_cold 422 (null at 422.3) for seven and 423 for one, and at fast_hot 84 and 85 for four each, where the null lies within 2 uV of the half step (model bench, signoff sim outside CI).
+
+The fake tester of the procedure's tests moves the null across one step (word 261 plus 0.1 to 0.9) with 0.4 step rms of Gaussian noise on V_A - V_B and 8 seeds. Every stored word lies within one step of the nearest, and every seed lands on it while the null lies more than 0.2 step from the half.
+
+## Still open
+
+Without noise the sixteen floors are equal, and the rule stores the floor plus one whatever the null's fraction. It is right only for a fraction of at least one half. These cases stay in the tests as listed misses. The model and the silicon always have noise at the comparator's input (the follower's 0.36 mV rms on both inputs at typical, about 1.4 word steps), so the rule works there, but a rule that is also right without noise needs more than the signs of one calibration code. One way is a last comparison at the stored floor with a calibration code whose two forms differ by half a step in the logic's arithmetic, so that its sign tells on which side of the half the null lies.
