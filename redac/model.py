@@ -129,9 +129,10 @@ def run(environment, measure, write, model, workers=WORKERS, seeds=SEEDS):
                                            linearity.SINE_CYCLES)
         print(f"word_{word}_sndr_db = {sndr[word]:.3f}")
         print(f"word_{word}_sndr_silent_db = {silent_sndr[word]:.3f}", flush=True)
-    low, worst["sndr_db"] = linearity.worst(sndr, key=lambda value: -value)
-    worst["sndr_silent_db"] = silent_sndr[low]
-    print(f"note: sndr_db is worst at word {low}, found by seed {', '.join(str(s) for s in seeds if words[s] == low)}")
+    poorest, worst["sndr_db"] = linearity.worst(sndr, key=lambda value: -value)
+    worst["sndr_silent_db"] = silent_sndr[poorest]
+    finders = ", ".join(str(seed) for seed in seeds if words[seed] == poorest)
+    print(f"note: sndr_db is worst at word {poorest}, found by seed {finders}")
     return words, worst
 
 

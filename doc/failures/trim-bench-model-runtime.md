@@ -8,4 +8,4 @@ The trim bench first measured only the RC path's parameters (one frames deck of 
 
 ## Full parameters for the search
 
-A search with the comparator's offset and noise at zero is not the search that the product runs, and it hides what the offset and the noise do to the word. The trim bench now measures every block parameter of the nominal part (frames, comparator, noise) and runs the same sixteen-pass search as the model bench and the convert bench. The comparator and noise decks add about 20 s, and the search of sixteen passes 3 s. At typical one run took 107 to 126 s of one core (signoff sim, the nominal part and 8 mismatch samples), against 86 to 95 s with the RC path alone, within the 4 minutes allowed.
+A search with the comparator's offset and noise at zero is not the search that the product runs, and it hides what the offset and the noise do to the word. The trim bench now measures every block parameter of the nominal part (frames, comparator, noise) and runs the same sixteen-pass search as the model bench and the convert bench. The comparator and noise decks add about 20 s, and the search of sixteen passes 3 s. At typical one run took 94 to 126 s of one core (signoff sim outside CI, the nominal part and 8 mismatch samples), against 77 to 95 s with the RC path alone, within the 4 minutes allowed.

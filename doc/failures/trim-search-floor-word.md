@@ -6,6 +6,8 @@ The trim procedure searches the nine bits of the word MSB first and keeps a bit 
 
 The procedure now runs sixteen passes, four in each CHOP and ORDER state, takes the mean of their floor words, adds half a step and rounds, halves going up. Where noise spreads the floors about the null, their mean lies half a step below it, so the sum rounds to the nearest word. The model bench at typical now stores 270 for five of its 8 noise seeds and 271 for three, at slow_cold 422 (null at 422.3) for seven and 423 for one, and at fast_hot 84 and 85 for four each, where the null lies within 2 uV of the half step (model bench, signoff sim outside CI).
 
+The rule is unbiased, but the mean of sixteen floors still spreads by about a fifth of a step, so a null near the half can land on either side. In the trim bench at fast_hot (105 C and 3.6 V) the model without noise reads +0.421 mV at word 88 and -0.291 mV at 89 (null at 88.6). Seeds 2, 3, 4, 5 and 8 store 89 there, and seeds 1, 6 and 7 store 88, so the trim bench, which searches with seed 1, judges va_vb at 88. More passes would narrow the spread by the square root of their number.
+
 The fake tester of the procedure's tests moves the null across one step (word 261 plus 0.1 to 0.9) with 0.4 step rms of Gaussian noise on V_A - V_B and 8 seeds. Every stored word lies within one step of the nearest, and every seed lands on it while the null lies more than 0.2 step from the half.
 
 ## Still open
