@@ -12,4 +12,4 @@ The fake tester of the procedure's tests moves the null across one step (word 26
 
 ## Still open
 
-Without noise the sixteen floors are equal, and the rule stores the floor plus one whatever the null's fraction. It is right only for a fraction of at least one half. These cases stay in the tests as listed misses. The model and the silicon always have noise at the comparator's input (the follower's 0.36 mV rms on both inputs at typical, about 1.4 word steps), so the rule works there, but a rule that is also right without noise needs more than the signs of one calibration code. One way is a last comparison at the stored floor with a calibration code whose two forms differ by half a step in the logic's arithmetic, so that its sign tells on which side of the half the null lies.
+Without noise the sixteen floors are equal, and the rule stores the floor plus one whatever the null's fraction. It is right only for a fraction of at least one half. These cases stay in the tests as listed misses. The model always searches with noise at the comparator's inputs (the follower's 0.36 mV rms on both inputs at typical, about 1.4 word steps), so the rule works there, but a rule that is also right without noise needs more than the signs of one calibration code. One way is a last comparison at the stored floor with a calibration code whose two forms differ by half a step in the logic's arithmetic, so that its sign tells on which side of the half the null lies.
