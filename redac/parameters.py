@@ -169,7 +169,7 @@ def frames_deck(environment, header, temperature, avdd):
 
 
 def comparator_deck(environment, header, temperature, avdd, netlist_text, span=COMPARATOR_RANGE,
-                    steps=COMPARATOR_STEPS, noise=True):
+                    steps=COMPARATOR_STEPS, noise=True, nodesets=None):
     """Bisection of the comparator's trip point at 0.75 V, then .noise and gain of its preamplifier."""
     latch = "xdut.xcmp_q" if "xcmp_q" in netlist_text else "xdut.xcmp.q"
     outputs = ("xdut.xcmp_pb", "xdut.xcmp_pa") if "xcmp_pb" in netlist_text else ("xdut.xcmp.pb", "xdut.xcmp.pa")
@@ -203,6 +203,7 @@ def comparator_deck(environment, header, temperature, avdd, netlist_text, span=C
         "RRST AVDD RST 1k",
         "XDUT IDLE IDLE IDLE IDLE RST CHOP STROBE CMP_EN VREFH VREFL RCN INP INN IB_CMP OUT AVDD 0 redac_core",
         "XLOAD OUT 0 cap_cmim w=3u l=3u",
+        *([nodeset_lines(nodesets)] if nodesets else []),
         f".ic v({latch})=0",
         ".control",
         "set num_threads=1",
@@ -683,15 +684,24 @@ def measure(environment, temperature, avdd, parts="all"):
             print(f"parameters_{tag}_cpu_s = {top.cpu_seconds() - before:.1f}", flush=True)
             return parameters
 
+        # Load the driver by a short run first. Its levels of the bias core also start the comparator's
+        # operating point, which at ss, -40 C and 3.0 V is found no other way. The start-up node is left
+        # free, because a nodeset on it lost the operating point again in some trials.
+        name = f"prime_{tag}"
+        log, _ = top.run(point, prime_deck(point, header, temperature, avdd), name)
+        nodesets = read_raw_last(environment.folder / "prime.raw")
+        bias = {node: nodesets[node] for node in ("xbias.ngate", "xbias.pgate", "xbias.nsrc")}
+
         # comparator, searched again over the wide range when the trip lies outside the narrow one
         name = f"comparator_{tag}"
-        log, _ = top.run(point, comparator_deck(point, header, temperature, avdd, netlist_text), name)
+        log, _ = top.run(point, comparator_deck(point, header, temperature, avdd, netlist_text, nodesets=bias), name)
         temperature_in_log(log, temperature)
         trip = comparator_trip(log, COMPARATOR_RANGE, COMPARATOR_STEPS)
         if trip is None:
             print(f"note: comparator trip outside +-{COMPARATOR_RANGE * 1e3:g} mV, searching +-{WIDE_RANGE * 1e3:g} mV")
             name = f"comparator_wide_{tag}"
-            deck = comparator_deck(point, header, temperature, avdd, netlist_text, WIDE_RANGE, WIDE_STEPS, noise=False)
+            deck = comparator_deck(point, header, temperature, avdd, netlist_text, WIDE_RANGE, WIDE_STEPS, noise=False,
+                                   nodesets=bias)
             wide, _ = top.run(point, deck, name)
             temperature_in_log(wide, temperature)
             trip = comparator_trip(wide, WIDE_RANGE, WIDE_STEPS)
@@ -706,10 +716,7 @@ def measure(environment, temperature, avdd, parts="all"):
             raise MeasurementError("comparator noise and gain do not match")
         parameters["noise_comparator"] = integrated(frequency, noise_density) / float(gain[0])
 
-        # noise with the driver loaded by a short run first
-        name = f"prime_{tag}"
-        log, _ = top.run(point, prime_deck(point, header, temperature, avdd), name)
-        nodesets = read_raw_last(environment.folder / "prime.raw")
+        # noise with the driver loaded
         name = f"noise_{tag}"
         rcn_log, _ = top.run(point, noise_deck(point, header, temperature, avdd, nodesets), name)
         temperature_in_log(rcn_log, temperature)
