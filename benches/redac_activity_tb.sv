@@ -17,7 +17,7 @@ module redac_activity_tb;
     logic chop = 1'b0;
     logic order = 1'b0;
     logic comparator = 1'b0;
-    wire drive_enable, drive_data, connect, reset, hold, swap, strobe, compare_enable, decision, done, ready;
+    wire drive_enable, drive_data, connect, reset, hold, narrow, swap, strobe, compare_enable, decision, done, ready;
 
     int codes[$];
     int first, last, word;

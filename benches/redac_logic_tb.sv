@@ -39,6 +39,7 @@ module redac_logic_tb;
     wire connect = dut.logic_core.connect;
     wire reset = dut.logic_core.reset;
     wire hold = dut.logic_core.hold;
+    wire narrow = dut.logic_core.narrow;
     wire swap = dut.logic_core.swap;
     wire strobe = dut.logic_core.strobe;
     wire compare_enable = dut.logic_core.compare_enable;
@@ -169,6 +170,7 @@ module redac_logic_tb;
         if (connect !== 1'b0) fail({"connect is not 0 ", when});
         if (reset !== 1'b1) fail({"RST is not 1 ", when});
         if (hold !== 1'b1) fail({"HOLD is not 1 ", when});
+        if (narrow !== 1'b1) fail({"NARROW is not 1 ", when});
         if (swap !== 1'b0) fail({"CHOP to the comparator is not 0 ", when});
         if (strobe !== 1'b0) fail({"STROBE is not 0 ", when});
         if (compare_enable !== 1'b0) fail({"CMP_EN is not 0 ", when});
@@ -198,6 +200,7 @@ module redac_logic_tb;
         expect_bit("drive_data", drive_data, k < 16 ? drive_digits[k] : k == 16 ? drive_digits[15] : 1'b0);
         expect_bit("connect", connect, k < 16);
         expect_bit("HOLD", hold, compare || !(k == 17 || k == 18));
+        expect_bit("NARROW", narrow, compare || k != 17);
         expect_bit("STROBE", strobe, compare && k == LAST);
         expect_bit("CMP_EN", compare_enable, drive_mode != NORMAL);
 
@@ -295,7 +298,7 @@ module redac_logic_tb;
                     fail("drive_enable is unknown after the release of RST_N");
                 if (reset !== 1'b1 || ready !== 1'b0 || done !== 1'b0 || decision !== 1'b0 || swap !== 1'b0
                         || strobe !== 1'b0 || connect !== 1'b0 || drive_data !== 1'b0 || hold !== 1'b1
-                        || compare_enable !== 1'b0)
+                        || narrow !== 1'b1 || compare_enable !== 1'b0)
                     fail("outputs left their reset values before the first edge after RST_N");
                 advance(clock_index);
             end else begin
@@ -342,6 +345,7 @@ module redac_logic_tb;
     always @(drive_data) launched("drive_data");
     always @(connect) launched("connect");
     always @(hold) launched("HOLD");
+    always @(narrow) launched("NARROW");
     always @(strobe) launched("STROBE");
     always @(compare_enable) launched("CMP_EN");
 

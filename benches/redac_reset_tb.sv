@@ -3,7 +3,7 @@
 
 module redac_reset_tb;
 
-    localparam int OUTPUTS = 11;
+    localparam int OUTPUTS = 12;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -13,11 +13,15 @@ module redac_reset_tb;
     logic chop = 1'b0;
     logic order = 1'b0;
     logic comparator = 1'b0;
-    logic drive_enable, drive_data, connect, reset, hold, swap, strobe, compare_enable, decision, done, ready;
+    logic drive_enable, drive_data, connect, reset, hold, narrow, swap, strobe, compare_enable, decision, done, ready;
 
     int unknown[OUTPUTS];
+    int wrong[OUTPUTS];
     int checks = 0;
-    int unknown_outputs;
+    int unknown_outputs, reset_value_errors;
+
+    // what every output holds while RST_N is low, in the order of check
+    localparam logic [OUTPUTS-1:0] RESET_VALUES = 12'b1000_0001_1000;
 
     redac_logic dut (.*);
 
@@ -36,6 +40,7 @@ module redac_reset_tb;
             8: return "decision";
             9: return "done";
             10: return "ready";
+            11: return "narrow";
             default: return "";
         endcase
     endfunction
@@ -43,13 +48,18 @@ module redac_reset_tb;
     // check every output for x and z
     task automatic check(string when);
         logic [OUTPUTS-1:0] value;
-        value = {ready, done, decision, compare_enable, strobe, swap, hold, reset, connect, drive_data, drive_enable};
+        value = {narrow, ready, done, decision, compare_enable, strobe, swap, hold, reset, connect, drive_data, drive_enable};
         checks++;
         for (int i = 0; i < OUTPUTS; i++)
             if ($isunknown(value[i])) begin
                 if (unknown[i] == 0)
                     $display("FAIL %0t: %s is %b %s", $time, name_of(i), value[i], when);
                 unknown[i]++;
+            end else if (rst_n === 1'b0 && value[i] !== RESET_VALUES[i]) begin
+                if (wrong[i] == 0)
+                    $display("FAIL %0t: %s is %b %s, not its reset value %b", $time, name_of(i), value[i], when,
+                             RESET_VALUES[i]);
+                wrong[i]++;
             end
     endtask
 
@@ -95,11 +105,16 @@ module redac_reset_tb;
         run(60, "after a reset while the table is built");
 
         unknown_outputs = 0;
-        for (int i = 0; i < OUTPUTS; i++)
+        reset_value_errors = 0;
+        for (int i = 0; i < OUTPUTS; i++) begin
             if (unknown[i] > 0)
                 unknown_outputs++;
+            if (wrong[i] > 0)
+                reset_value_errors++;
+        end
         $display("reset checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("reset_value_errors = %0d", reset_value_errors);
         $finish;
     end
 

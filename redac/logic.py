@@ -113,7 +113,8 @@ def main():
     compiled = compile_bench(folder, "redac_reset_tb", [RESET_BENCH, RTL])
     text = run_bench(folder, "redac_reset_tb", compiled, [])
     try:
-        unknown = figures(text, ["unknown_outputs"])["unknown_outputs"]
+        reset = figures(text, ["unknown_outputs", "reset_value_errors"])
+        unknown = reset["unknown_outputs"]
     except ValueError as error:
         raise SystemExit(f"error: reset test: {error}") from None
 
@@ -132,6 +133,9 @@ def main():
 
     # A bench that judged no compare of either sign has checked nothing of DECISION.
     failures = found["failures"]
+    if reset["reset_value_errors"]:
+        print(f"FAIL: {reset['reset_value_errors']} outputs left their reset values while RST_N was low")
+        failures += reset["reset_value_errors"]
     if found["judged_compares"] == 0 or found["decisions_high"] in (0, found["judged_compares"]):
         print("FAIL: the calibration cycles gave no decision of one sign")
         failures += 1

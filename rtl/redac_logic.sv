@@ -15,6 +15,7 @@ module redac_logic (
     output logic       connect,
     output logic       reset,
     output logic       hold,
+    output logic       narrow,
     output logic       swap,
     output logic       strobe,
     output logic       compare_enable,
@@ -223,6 +224,7 @@ module redac_logic (
             drive_data <= 1'b0;
             connect <= 1'b0;
             hold <= 1'b1;
+            narrow <= 1'b1;
             strobe <= 1'b0;
             compare_enable <= 1'b0;
         end else begin
@@ -237,6 +239,13 @@ module redac_logic (
                 hold <= !output_frame;
             else if (frame_end)
                 hold <= 1'b1;
+
+            // The wide hold switch opens a clock before the hold, so the held sample is taken
+            // through the narrow path alone and carries less of the follower's noise.
+            if (count == 5'd17)
+                narrow <= !output_frame;
+            else if (count == 5'd18)
+                narrow <= 1'b1;
 
             // The preamplifier turns on and off while RCN is held in reset, so its kick settles out
             // and the hold tracks again before a held level is used.
