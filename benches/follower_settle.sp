@@ -17,13 +17,15 @@ Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 * and the hold stay open, so FOL can settle on the same charge of RCN for its final level.
 * Codes 0, 1023 and 0, with all sixteen digits high for code 1023. The hold also tracks during
 * the ramp and opens at 150 ns, so the hold steps up by full scale before opening 2 and down
-* before opening 3.
+* before opening 3. NARROW opens the wide switch 100 ns before each opening, as the logic does.
 Vck ck_src 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Ven en_src 0 pulse({dvdd} 0 1950n 0.5n 0.5n 1199.5n 3u)
 Vconnect connect_src 0 pulse(0 {dvdd} 250n 0.5n 0.5n 1599.5n 3u)
 Vrst rst_src 0 pulse(0 {dvdd} 202n 0.5n 0.5n 99.5n 3u)
 Vhold hold_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2150n 0 2150.5n {dvdd}
 + 4950n {dvdd} 4950.5n 0 5150n 0 5150.5n {dvdd} 7950n {dvdd} 7950.5n 0 8150n 0 8150.5n {dvdd})
+Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2050n 0 2050.5n {dvdd}
++ 4950n {dvdd} 4950.5n 0 5050n 0 5050.5n {dvdd} 7950n {dvdd} 7950.5n 0 8050n 0 8050.5n {dvdd})
 Vd d_src 0 pwl(0 0 3250n 0 3250.5n {dvdd} 4950n {dvdd} 4950.5n 0)
 
 * DVDD buffers and level shifters
@@ -42,6 +44,9 @@ Xrstup rst_dv rst dvdd avdd 0 redac_level_up
 Rhold hold_src hold_in 1k
 Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
 Xholdup hold_dv hold dvdd avdd 0 redac_level_up
+Rnarrow narrow_src narrow_in 1k
+Xnarrowbuf narrow_dv narrow_in dvdd 0 sg13g2_buf_1
+Xnarrowup narrow_dv narrow dvdd avdd 0 redac_level_up
 Rd d_src d_in 1k
 Xdbuf d_dv d_in dvdd 0 sg13g2_buf_1
 Xdup d_dv d dvdd avdd 0 redac_level_up
@@ -54,11 +59,11 @@ Rcmpen cmpen 0 1k
 * signal path
 Xcore en d connect ck rst chop strobe cmpen vrefh vrefl rcn hld fol ibcmp cmpout avdd 0 redac_core
 Xfol rcn fol fol ibfol avdd 0 redac_follower
-Xhold fol hld hold hold avdd 0 redac_hold
+Xhold fol hld hold narrow avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 
-.save v(fol) v(rcn) v(hold) v(hld)
+.save v(fol) v(rcn) v(hold) v(hld) v(narrow)
 
 .control
 set wr_singlescale

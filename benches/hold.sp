@@ -2,6 +2,7 @@
 .include ../cells/redac_core.sp
 
 .param level=0.75
+.param lead=100n
 
 * supplies and bias
 Vavdd avdd 0 {vdd}
@@ -14,14 +15,20 @@ XRS level rcn 0 rppd w=0.5u l=185u b=1
 XCS rcn 0 cap_cmim w=26u l=26u
 Xfol rcn fol fol ibfol avdd 0 redac_follower
 
-* hold clock through its DVDD buffer and up-shifter, open at 400 ns
+* hold clocks through their DVDD buffers and up-shifters
+* NARROW opens the wide switch lead before HOLD opens the narrow path at 400 ns. With no lead
+* the two open together, as in a hold with NARROW tied to HOLD.
 Vhold hold_src 0 pulse(0 {dvdd} 400n 0.5n 0.5n 10u 20u)
 Rhold hold_src hold_in 1k
 Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
 Xholdup hold_dv hold dvdd avdd 0 redac_level_up
+Vnarrow narrow_src 0 pulse(0 {dvdd} {400n - lead} 0.5n 0.5n 10u 20u)
+Rnarrow narrow_src narrow_in 1k
+Xnarrowbuf narrow_dv narrow_in dvdd 0 sg13g2_buf_1
+Xnarrowup narrow_dv narrow dvdd avdd 0 redac_level_up
 
 * hold, buffer into 2 pF and idle comparator
-Xhold fol hld hold hold avdd 0 redac_hold
+Xhold fol hld hold narrow avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 Rchop chop 0 1k
@@ -48,7 +55,9 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 + v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72 v(xbuf.x1)=0.8
 + v(hold)=0 v(xholdup.out)=0
 + v(xholdup.outb)={vdd} v(xholdup.abar)={dvdd} v(xholdup.atrue)=0 v(hold_dv)=0
-+ v(xholdbuf.net1)={dvdd} v(xhold.track)={vdd}
++ v(xholdbuf.net1)={dvdd} v(xhold.track)={vdd} v(xhold.wide)={vdd} v(xhold.wideb)=0
++ v(xhold.mid)={level} v(narrow)=0 v(xnarrowup.out)=0 v(xnarrowup.outb)={vdd}
++ v(xnarrowup.abar)={dvdd} v(xnarrowup.atrue)=0 v(narrow_dv)=0 v(xnarrowbuf.net1)={dvdd}
 
 .control
 option numdgt=8
@@ -57,6 +66,7 @@ option numdgt=8
 let low = 1
 let high = -1
 let droop = 0
+let tied = 0
 foreach lev 0.25 0.5 0.75 1.0 1.25
   alterparam level=$lev
   reset
@@ -78,6 +88,21 @@ foreach lev 0.25 0.5 0.75 1.0 1.25
   end
 end
 
+* pedestal with NARROW and HOLD opening together, at both ends of the span
+alterparam lead=0
+foreach lev 0.25 1.25
+  alterparam level=$lev
+  reset
+  tran 0.5n 600n
+  meas tran fol_open find v(fol) at=399n
+  meas tran hld_held find v(hld) at=500n
+  let offset = (hld_held - fol_open) * 1000
+  echo "level $lev, NARROW with HOLD: pedestal $&offset mV"
+  if abs(offset) > tied
+    let tied = abs(offset)
+  end
+end
+
 * report the worst of the span
 let pedestal = abs(high)
 if abs(low) > pedestal
@@ -87,6 +112,7 @@ let spread = high - low
 echo "pedestal_mv = $&pedestal"
 echo "pedestal_change_mv = $&spread"
 echo "droop_mv = $&droop"
+echo "pedestal_tied_mv = $&tied"
 .endc
 
 .end

@@ -148,14 +148,15 @@ def frame_settling(time, output, hold, step, band):
     return settle_time(time, output, reference, band, start[-1], end), reference
 
 
-def follower_error(time, output, source, hold, step, final):
+def follower_error(time, output, source, hold, step, final, held=None, lead=SAMPLE_LEAD):
     """Distance of the follower from its final level as the hold opens, in volts.
 
     The error is that of the output minus its input (FOL - RCN), so a drift of RCN drops out.
-    It is sampled SAMPLE_LEAD before HOLD passes half its swing at the opening numbered step,
-    because the edges of the hold clock couple onto FOL just before the switch opens. The
-    final level is the mean over the REFERENCE_SPAN that ends final seconds after the
-    opening, while the hold stays open.
+    It is sampled lead before HOLD passes half its swing at the opening numbered step, at least
+    SAMPLE_LEAD, because the edges of the hold clock couple onto FOL just before the switch opens.
+    The final level is the mean over the REFERENCE_SPAN that ends final seconds after the
+    opening, while the hold stays open. Given held (HLD), the sample is HLD - RCN instead, so
+    the figure is how far the held level is from the follower's final level.
     """
     time = np.asarray(time, dtype=float)
     hold = np.asarray(hold, dtype=float)
@@ -168,7 +169,9 @@ def follower_error(time, output, source, hold, step, final):
         raise LoopError(f"hold opening {step} is missing, only {len(opening)} in the record")
     if not final > REFERENCE_SPAN:
         raise LoopError(f"final delay {final:.4g} s is not longer than the reference span")
-    sample = opening[step] - SAMPLE_LEAD
+    if not lead >= SAMPLE_LEAD:
+        raise LoopError(f"sample lead {lead:.4g} s is shorter than {SAMPLE_LEAD:.4g} s")
+    sample = opening[step] - lead
     if sample < time[0]:
         raise LoopError(f"the record starts after the sample of opening {step}")
     if opening[step] + final > time[-1]:
@@ -181,7 +184,8 @@ def follower_error(time, output, source, hold, step, final):
     if not np.any(span):
         raise LoopError("no samples before the end of the final level")
     final_level = float(np.mean(difference[span]))
-    return float(np.interp(sample, time, difference)) - final_level
+    sampled = difference if held is None else np.asarray(held, dtype=float) - np.asarray(source, dtype=float)
+    return float(np.interp(sample, time, sampled)) - final_level
 
 
 def measure_margin(paths):
@@ -210,15 +214,29 @@ def measure_settling(path, steps, band):
     return worst
 
 
-def measure_follower(path, steps, final):
-    columns = read_columns(path, ["time", "fol", "rcn", "hold"])
-    worst = None
+def measure_follower(path, steps, final, early=None):
+    """Worst FOL error at the openings, and with early, FOL that long before them and HLD at them."""
+    names = ["time", "fol", "rcn", "hold"] + (["hld"] if early is not None else [])
+    columns = read_columns(path, names)
+    worst = {}
+
+    # read each step at each point
     for label, step in steps:
-        error = follower_error(columns["time"], columns["fol"], columns["rcn"], columns["hold"],
-                               step, final)
-        print(f"{label} step at hold opening {step}: FOL {error * 1e3:+.4f} mV from its final"
-              f" level", flush=True)
-        worst = abs(error) if worst is None else max(worst, abs(error))
+        errors = {"follower_settle_mv": follower_error(columns["time"], columns["fol"], columns["rcn"],
+                                                       columns["hold"], step, final)}
+        if early is not None:
+            errors["follower_early_mv"] = follower_error(columns["time"], columns["fol"], columns["rcn"],
+                                                         columns["hold"], step, final, lead=early)
+            errors["hold_settle_mv"] = follower_error(columns["time"], columns["fol"], columns["rcn"],
+                                                      columns["hold"], step, final, held=columns["hld"])
+        print(f"{label} step at hold opening {step}: FOL {errors['follower_settle_mv'] * 1e3:+.4f} mV"
+              f" from its final level", flush=True)
+        if early is not None:
+            print(f"{label} step at hold opening {step}: FOL {errors['follower_early_mv'] * 1e3:+.4f} mV"
+                  f" {early * 1e9:.0f} ns before it, HLD {errors['hold_settle_mv'] * 1e3:+.4f} mV at it",
+                  flush=True)
+        for name, error in errors.items():
+            worst[name] = max(worst.get(name, 0.0), abs(error) * 1e3)
     return worst
 
 
@@ -245,6 +263,8 @@ def main(argv=None):
                           help="LABEL=INDEX of the hold opening that ends a step")
     follower.add_argument("--final-ns", type=float, default=900.0,
                           help="delay from the opening to the end of the final level")
+    follower.add_argument("--early-ns", type=float,
+                          help="also read FOL this long before each opening, and HLD at it (needs hld)")
     args = parser.parse_args(argv)
 
     # resolve names in the run folder
@@ -258,9 +278,8 @@ def main(argv=None):
                                      args.band_lsb * LSB)
             figures = {"settle_ns": worst * 1e9}
         else:
-            worst = measure_follower(os.path.join(folder, args.file), args.step,
-                                     args.final_ns * 1e-9)
-            figures = {"follower_settle_mv": worst * 1e3}
+            figures = measure_follower(os.path.join(folder, args.file), args.step, args.final_ns * 1e-9,
+                                       None if args.early_ns is None else args.early_ns * 1e-9)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

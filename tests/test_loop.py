@@ -301,7 +301,7 @@ def test_follower_takes_the_worst(tmp_path, taus):
     path = tmp_path / "follower_settle.txt"
     write_follower(path, time, fol, rcn, hold)
     worst = loop.measure_follower(str(path), [("rising", 1), ("falling", 2)], 900e-9)
-    assert worst == pytest.approx(math.exp(-199e-9 / 40e-9), rel=0.01)
+    assert worst["follower_settle_mv"] == pytest.approx(1e3 * math.exp(-199e-9 / 40e-9), rel=0.01)
 
 
 def test_follower_final_level_past_the_record_refused():
@@ -316,6 +316,50 @@ def test_follower_final_level_after_tracking_refused():
     time, fol, rcn, hold = follower_frames([0.0, 1.0, 0.0], [40e-9, 40e-9, 40e-9])
     with pytest.raises(loop.LoopError, match="tracks again"):
         loop.follower_error(time, fol, rcn, hold, 1, 2.9e-6)
+
+
+def test_follower_error_early():
+    print("FOL 1 V off at the start of tracking, tau 40 ns, read 75 ns before the opening")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9, lead=75e-9)
+    assert error == pytest.approx(math.exp(-125e-9 / 40e-9), rel=0.01)
+
+
+def test_follower_error_lead_too_short_refused():
+    print("a sample lead shorter than the clock's kick")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    with pytest.raises(loop.LoopError, match="shorter"):
+        loop.follower_error(time, fol, rcn, hold, 1, 900e-9, lead=0.2e-9)
+
+
+def test_hold_error_reads_hld_against_the_final_fol():
+    print("HLD 0.3 mV below FOL's final level at the opening, FOL already settled")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    hld = fol - 0.3e-3
+    error = loop.follower_error(time, fol, rcn, hold, 1, 900e-9, held=hld)
+    assert error == pytest.approx(math.exp(-199e-9 / 40e-9) - 0.3e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("offsets", [(0.2e-3, -0.5e-3), (-0.5e-3, 0.2e-3)])
+def test_hold_takes_the_worst(tmp_path, offsets):
+    print("HLD off by unequal amounts at two openings, in both orders")
+    time, fol, rcn, hold = follower_frames([0.0, 1e-6, -1e-6], [40e-9, 40e-9, 40e-9])
+    phase_frame = (time // LONG_FRAME).astype(int)
+    hld = fol + np.where(phase_frame == 1, offsets[0], np.where(phase_frame == 2, offsets[1], 0.0))
+    path = tmp_path / "follower_settle.txt"
+    table = np.column_stack([time, fol, rcn, hold, hld])
+    np.savetxt(path, table, fmt="%.10e", header="time fol rcn hold hld", comments=" ")
+    worst = loop.measure_follower(str(path), [("rising", 1), ("falling", 2)], 900e-9, early=75e-9)
+    assert worst["hold_settle_mv"] == pytest.approx(0.5, abs=0.005)
+    assert worst["follower_settle_mv"] < 0.01
+
+
+def test_hold_without_hld_column_fails(tmp_path, monkeypatch):
+    print("HLD asked for from a record without it")
+    time, fol, rcn, hold = follower_frames([0.0, 1.0], [40e-9, 40e-9])
+    write_follower(tmp_path / "follower_settle.txt", time, fol, rcn, hold)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop.main(["follower", "follower_settle.txt", "--step", "rising=1", "--early-ns", "75"]) != 0
 
 
 @pytest.mark.parametrize("name", ["ragged_follower.txt", "no_rcn_follower.txt",
