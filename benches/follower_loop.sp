@@ -3,17 +3,18 @@
 
 .param level=0.75
 
-* supplies and bias
-Vavdd avdd 0 {vdd}
+* supplies and bias, the follower on its own supply source for its current
+Vavdd avdd 0 pwl(0 {vdd} 1 {vdd})
+Vfol avdd avdd_fol 0
 Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 
 * RCN as the follower sees it, 192 kOhm and 1 pF
-Vlevel level 0 {level}
+Vlevel level 0 pwl(0 {level} 1 {level})
 XRS level rcn 0 rppd w=0.5u l=185u b=1
 XCS rcn 0 cap_cmim w=26u l=26u
 
 * follower, with the probe source in its feedback wire
-Xfol rcn fol fb ibfol avdd 0 redac_follower
+Xfol rcn fol fb ibfol avdd_fol 0 redac_follower
 Vloop fol fb dc 0
 
 * hold tracking, buffer behind it into 2 pF
@@ -31,9 +32,9 @@ Rstrobe strobesrc strobe 1k
 Ven ensrc 0 {vdd}
 Ren ensrc cmpen 1k
 * references for the driver, which idles in reset with RCN held at VREFL
-VRH vrh_src 0 1.25
+VRH vrh_src 0 pwl(0 1.25 1 1.25)
 RRH vrh_src vrefh 50
-VRL vrl_src 0 0.25
+VRL vrl_src 0 pwl(0 0.25 1 0.25)
 RRL vrl_src vrefl 50
 RIDLE idle 0 1k
 RRST avdd rst 1k
@@ -43,7 +44,10 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 * The DC solution does not converge at slow_cold from ngspice's own start, and ngspice then
 * takes a pseudo-transient operating point. These nodesets start Newton from the live state of
 * the bias, the two amplifiers and the comparator's latch (q high), so the loop is measured
-* at a converged operating point. The run log must show no gmin or source stepping failure.
+* at a converged operating point. At slow_cold ngspice still falls back to its pseudo-transient
+* operating point at 0.2 and 0.75 V, so the follower's current there is checked against the end
+* of a transient from zero, with the supply, references and level ramped in 100 ns, and a
+* mismatch of more than 1% stops the run.
 .nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
 + v(ibcmp)={vdd-1.1} v(fol)={level} v(fb)={level} v(hld)={level} v(vout)={level}
 + v(xfol.z)={level} v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85}
@@ -63,12 +67,32 @@ option numdgt=8
 foreach lev 0.2 0.75 1.3
   alterparam level=$lev
   reset
+  op
+  let follower = i(vfol) * 1e6
+  let supply = v(avdd)
+  set op_follower = "$&follower"
+  set supply = "$&supply"
   alter @vloop[acmag]=1
   ac dec 40 100 1g
   let loop = -v(fol)/v(fb)
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata follower_loop_{$lev}.txt loop_re loop_im
+
+  * check the bias against a transient from zero
+  alter @vavdd[pwl] = [ 0 0 100n $supply ]
+  alter @vlevel[pwl] = [ 0 0 100n $lev ]
+  alter @vrh[pwl] = [ 0 0 100n 1.25 ]
+  alter @vrl[pwl] = [ 0 0 100n 0.25 ]
+  tran 1n 5u 0 5n uic
+  meas tran tran_follower find i(vfol) at=4.99u
+  let follower = tran_follower * 1e6
+  echo "level $lev: follower $op_follower uA at the operating point, $&follower uA after the transient"
+  let gap = abs($op_follower - follower)
+  if gap > 0.01 * follower
+    echo "error: the operating point at $lev V is not the transient's"
+    quit 1
+  end
 end
 .endc
 
