@@ -46,8 +46,10 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 * the bias, the two amplifiers and the comparator's latch (q high), so the loop is measured
 * at a converged operating point. At slow_cold ngspice still falls back to its pseudo-transient
 * operating point at 0.2 and 0.75 V, so the follower's current there is checked against the end
-* of a transient from zero, with the supply, references and level ramped in 100 ns, and a
-* mismatch of more than 1% stops the run.
+* of a transient in which the supply, the references and the level ramp up from zero in 1 us,
+* and a mismatch of more than 1% stops the run. The transient starts from its own operating
+* point at zero supply, because a start with uic stopped at random corners with a time step
+* too small.
 .nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
 + v(ibcmp)={vdd-1.1} v(fol)={level} v(fb)={level} v(hld)={level} v(vout)={level}
 + v(xfol.z)={level} v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85}
@@ -80,12 +82,12 @@ foreach lev 0.2 0.75 1.3
   wrdata follower_loop_{$lev}.txt loop_re loop_im
 
   * check the bias against a transient from zero
-  alter @vavdd[pwl] = [ 0 0 100n $supply ]
-  alter @vlevel[pwl] = [ 0 0 100n $lev ]
-  alter @vrh[pwl] = [ 0 0 100n 1.25 ]
-  alter @vrl[pwl] = [ 0 0 100n 0.25 ]
-  tran 1n 5u 0 5n uic
-  meas tran tran_follower find i(vfol) at=4.99u
+  alter @vavdd[pwl] = [ 0 0 1u $supply ]
+  alter @vlevel[pwl] = [ 0 0 1u $lev ]
+  alter @vrh[pwl] = [ 0 0 1u 1.25 ]
+  alter @vrl[pwl] = [ 0 0 1u 0.25 ]
+  tran 0.5n 6u 0 2n
+  meas tran tran_follower find i(vfol) at=5.99u
   let follower = tran_follower * 1e6
   echo "level $lev: follower $op_follower uA at the operating point, $&follower uA after the transient"
   let gap = abs($op_follower - follower)
