@@ -4,25 +4,27 @@
 .param level=0.75
 .param lead=100n
 
-* supplies and bias
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* supplies and bias, ramped up from zero in 1 us
+* The testbench powers up in a transient, because no DC operating point was found at ss,
+* -40 C and 3.0 V, with or without nodesets.
+Vavdd avdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 
 * RCN as the follower sees it, 192 kOhm and 1 pF
-Vlevel level 0 {level}
+Vlevel level 0 pwl(0 0 1u {level})
 XRS level rcn 0 rppd w=0.5u l=185u b=1
 XCS rcn 0 cap_cmim w=26u l=26u
 Xfol rcn fol fol ibfol avdd 0 redac_follower
 
 * hold clocks through their DVDD buffers and up-shifters
-* NARROW opens the wide switch lead before HOLD opens the narrow path at 400 ns. With no lead
+* NARROW opens the wide switch lead before HOLD opens the narrow path at 4 us. With no lead
 * the two open together, as in a hold with NARROW tied to HOLD.
-Vhold hold_src 0 pulse(0 {dvdd} 400n 0.5n 0.5n 10u 20u)
+Vhold hold_src 0 pulse(0 {dvdd} 4u 0.5n 0.5n 10u 20u)
 Rhold hold_src hold_in 1k
 Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
 Xholdup hold_dv hold dvdd avdd 0 redac_level_up
-Vnarrow narrow_src 0 pulse(0 {dvdd} {400n - lead} 0.5n 0.5n 10u 20u)
+Vnarrow narrow_src 0 pulse(0 {dvdd} {4u - lead} 0.5n 0.5n 10u 20u)
 Rnarrow narrow_src narrow_in 1k
 Xnarrowbuf narrow_dv narrow_in dvdd 0 sg13g2_buf_1
 Xnarrowup narrow_dv narrow dvdd avdd 0 redac_level_up
@@ -35,29 +37,13 @@ Rchop chop 0 1k
 Rstrobe strobe 0 1k
 Rcmpen cmpen 0 1k
 * references for the driver, which idles in reset with RCN held at VREFL
-VRH vrh_src 0 1.25
+VRH vrh_src 0 pwl(0 0 1u 1.25)
 RRH vrh_src vrefh 50
-VRL vrl_src 0 0.25
+VRL vrl_src 0 pwl(0 0 1u 0.25)
 RRL vrl_src vrefl 50
 RIDLE idle 0 1k
 RRST avdd rst 1k
 Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibcmp cmpout avdd 0 redac_core
-
-* operating point
-* Nodesets from the live state, as in the loop testbenches, with the hold tracking. Without them
-* slow_cold falls back to a pseudo-transient operating point. The idle comparator gets none,
-* because its latch and gated input switches given a state stopped every solve at ss, -40 C
-* and 3.0 V with the input at 0.25 V.
-.nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
-+ v(ibcmp)={vdd-1.1} v(fol)={level} v(hld)={level} v(vout)={level} v(xfol.z)={level}
-+ v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85} v(xfol.t)={0.8*level+0.04}
-+ v(xbuf.s)={level+0.85} v(xfol.x)={vdd-0.88} v(xfol.x1)={vdd-0.88} v(xfol.y)=0.76
-+ v(xfol.nb)=0.84 v(xfol.vbp)={vdd-2.1} v(xfol.vbn)=1.65 v(xbuf.x)=0.72 v(xbuf.x1)=0.8
-+ v(hold)=0 v(xholdup.out)=0
-+ v(xholdup.outb)={vdd} v(xholdup.abar)={dvdd} v(xholdup.atrue)=0 v(hold_dv)=0
-+ v(xholdbuf.net1)={dvdd} v(xhold.track)={vdd} v(xhold.wide)={vdd} v(xhold.wideb)=0
-+ v(xhold.mid)={level} v(narrow)=0 v(xnarrowup.out)=0 v(xnarrowup.outb)={vdd}
-+ v(xnarrowup.abar)={dvdd} v(xnarrowup.atrue)=0 v(narrow_dv)=0 v(xnarrowbuf.net1)={dvdd}
 
 .control
 option numdgt=8
@@ -70,10 +56,10 @@ let tied = 0
 foreach lev 0.25 0.5 0.75 1.0 1.25
   alterparam level=$lev
   reset
-  tran 0.5n 2600n
-  meas tran fol_open find v(fol) at=399n
-  meas tran hld_held find v(hld) at=500n
-  meas tran hld_late find v(hld) at=2500n
+  tran 0.5n 6200n
+  meas tran fol_open find v(fol) at=3999n
+  meas tran hld_held find v(hld) at=4100n
+  meas tran hld_late find v(hld) at=6100n
   let offset = (hld_held - fol_open) * 1000
   let change = abs(hld_late - hld_held) * 1000
   echo "level $lev: pedestal $&offset mV, droop $&change mV"
@@ -93,9 +79,9 @@ alterparam lead=0
 foreach lev 0.25 1.25
   alterparam level=$lev
   reset
-  tran 0.5n 600n
-  meas tran fol_open find v(fol) at=399n
-  meas tran hld_held find v(hld) at=500n
+  tran 0.5n 4200n
+  meas tran fol_open find v(fol) at=3999n
+  meas tran hld_held find v(hld) at=4100n
   let offset = (hld_held - fol_open) * 1000
   echo "level $lev, NARROW with HOLD: pedestal $&offset mV"
   if abs(offset) > tied

@@ -28,9 +28,9 @@ XDP OUT WIDE OUT AVDD sg13_hv_pmos w=2u l=0.45u
 * The switch sits on the FOL side of the resistor, so its channel charge goes mostly into FOL
 * when it opens and the resistor keeps the edge off HLD.
 XNN IN TRACK MID VSS sg13_hv_nmos w=1u l=0.45u
-XNP IN HOLD MID AVDD sg13_hv_pmos w=4u l=0.45u                ; twice the wide PMOS, which alone passes 1.25 V at slow_cold
-XDNN MID HOLD MID VSS sg13_hv_nmos w=0.7u l=0.45u
-XDNP MID TRACK MID AVDD sg13_hv_pmos w=2.3u l=0.45u
+XNP IN HOLD MID AVDD sg13_hv_pmos w=2u l=0.45u
+XDNN MID HOLD MID VSS sg13_hv_nmos w=0.6u l=0.45u
+XDNP MID TRACK MID AVDD sg13_hv_pmos w=1.4u l=0.45u
 XRN MID OUT VSS rppd w=0.5u l=20u                        ; about 10 kOhm, 6 to 9 MHz of noise bandwidth with 2 pF
 
 * hold capacitor
