@@ -13,3 +13,12 @@ stepping. It agrees with the pseudo-transient solution within 1.3 uV on FOL and 
 phase margin (67.05 degrees at slow_cold), so the earlier margins were in fact taken at the
 right bias. The nodeset values follow the present cells, and a changed cell may need new
 ones. The run log of each corner must show no gmin or source stepping failure.
+
+With the follower's larger source followers and the hold's narrow path, the DC solution at
+slow_cold again falls back to the pseudo-transient one at 0.2 and 0.75 V, with the nodesets in
+place. The testbench therefore also runs a transient at each level in which the supply, the
+references and the level ramp up from zero in 1 us, and stops when the follower's current at
+the operating point differs from the transient's by more than 1%. At slow_cold they agree to
+within 0.1 nA (24.8, 25.6 and 26.1 uA at 0.2, 0.75 and 1.3 V). A start with uic instead
+stopped with a time step too small at 1.3 V at slow_cold and at other levels at typical and
+fast_hot.
