@@ -31,7 +31,7 @@ XNN IN TRACK MID VSS sg13_hv_nmos w=1u l=0.45u
 XNP IN HOLD MID AVDD sg13_hv_pmos w=2u l=0.45u
 XDNN MID HOLD MID VSS sg13_hv_nmos w=0.6u l=0.45u
 XDNP MID TRACK MID AVDD sg13_hv_pmos w=1.4u l=0.45u
-XRN MID OUT VSS rppd w=0.5u l=20u                        ; about 10 kOhm, 6 to 9 MHz of noise bandwidth with 2 pF
+XRN MID OUT VSS rppd w=0.5u l=20u                        ; about 10 kOhm, 24 ns with the switch and 2 pF at typical
 
 * hold capacitor
 XCH OUT VSS cap_cmim w=36.5u l=36.5u                    ; 2.0 pF
