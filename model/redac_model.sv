@@ -39,12 +39,12 @@ module redac_model (
     real opening_ns, change_ns, last_ns, rise_ns, buffer_noise;
     integer seed;
 
-    logic drive_enable, drive_data, connect, reset, hold, swap, strobe, compare_enable;
+    logic drive_enable, drive_data, connect, reset, hold, narrow, swap, strobe, compare_enable;
 
     redac_logic logic_core (
         .clk, .rst_n, .code, .trim, .calibrate, .chop, .order,
         .comparator(comparator_out),
-        .drive_enable, .drive_data, .connect, .reset, .hold, .swap, .strobe, .compare_enable,
+        .drive_enable, .drive_data, .connect, .reset, .hold, .narrow, .swap, .strobe, .compare_enable,
         .decision, .done, .ready
     );
 
