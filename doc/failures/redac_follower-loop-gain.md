@@ -41,9 +41,9 @@ Buffer, loop gain at 0.25 V at fast_hot, from the buffer_loop bench:
 | tail 6 uA, pair 5 um by 1 um | 72.5 dB | 77.2 degrees |
 | present design, tail 7.5 uA, pair 8 um by 1 um | 72.5 dB | 69.8 degrees |
 
-The present buffer gives 81.5 and 85.0 dB at 0.25 V at typical and slow_cold and more than
-90 dB at 0.75 and 1.25 V. Its small input pair was kept against the gain, because the charge
-that a larger pair draws from HLD while it slews kept FOL from settling (see the note Follower
-settling while it recharges the hold). Both rows stay open. A folded-cascode first stage, or
-a second Miller capacitor on the gate of a larger output NMOS, are the next steps, and both
-cost current that the follower's budget does not have.
+That buffer gave 81.5 and 85.0 dB at 0.25 V at typical and slow_cold and more than 90 dB at
+0.75 and 1.25 V. Its small input pair was kept against the gain, because the charge that a
+larger pair draws from HLD while it slews kept FOL from settling (see the note Follower settling
+while it recharges the hold). The buffer's row was closed later by tying the input pair's wells
+to AVDD and widening the output NMOS (see the note Buffer loop gain at the bottom of the span).
+The follower's row stays open.
