@@ -29,7 +29,7 @@ XDP OUT WIDE OUT AVDD sg13_hv_pmos w=2u l=0.45u
 * when it opens and the resistor keeps the edge off HLD.
 XNN IN TRACK MID VSS sg13_hv_nmos w=1u l=0.45u
 XNP IN HOLD MID AVDD sg13_hv_pmos w=2u l=0.45u
-XDNN MID HOLD MID VSS sg13_hv_nmos w=0.6u l=0.45u
+XDNN MID HOLD MID VSS sg13_hv_nmos w=0.55u l=0.45u        ; flattest pedestal over the span at slow_cold
 XDNP MID TRACK MID AVDD sg13_hv_pmos w=1.4u l=0.45u
 XRN MID OUT VSS rppd w=0.5u l=20u                        ; about 10 kOhm, 24 ns with the switch and 2 pF at typical
 

@@ -28,7 +28,15 @@ a transient) it reads:
 | slow_cold | 0.204 mV | 0.100 mV | under 0.001 mV | 0.212 mV |
 | fast_hot | 0.263 mV | 0.044 mV | 0.049 mV | 0.37 mV |
 
-The change at slow_cold is 2 uV over its row. The NMOS dummy moves the pedestal by about
-0.3 mV for each 0.1 um and the slope by a few tens of uV, so the next step is a run of the
-three corners with dummies 0.05 um apart. The first table was run outside CI, the second with
-`signoff sim signoff/redac.toml hold` at each corner.
+The change at slow_cold was 2 uV over its row. The NMOS dummy moves the pedestal by about
+0.3 mV for each 0.1 um and the slope by a few tens of uV, so it was narrowed to 0.55 um, which
+the hold testbench reads as follows (`signoff sim signoff/redac.toml hold` at each corner, with
+the buffer whose pair's wells sit on AVDD):
+
+| corner | pedestal | change over the span | droop in 2 us | pedestal with NARROW tied to HOLD |
+|---|---|---|---|---|
+| typical | 0.294 mV | 0.037 mV | under 0.001 mV | 0.331 mV |
+| slow_cold | 0.263 mV | 0.082 mV | under 0.001 mV | 0.276 mV |
+| fast_hot | 0.374 mV | 0.043 mV | 0.048 mV | 0.485 mV |
+
+The first table was run outside CI, the others with `signoff sim` at each corner.
