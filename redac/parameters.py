@@ -830,10 +830,15 @@ def curve_parameters(time, source, fol, hld, vout):
         drift = result[f"buffer_in_{index}"] - result[f"hold_out_{index}"]
         if abs(drift) > 0.2e-3:
             raise MeasurementError(f"HLD drifts by {drift * 1e3:.3f} mV while held at level {index}")
+    # A follower that cannot reach the bottom of the span leaves its level out of order, so each
+    # stage's points are put in the order of its own input before the model interpolates them.
     for stage in STAGES:
-        inputs = [result[f"{stage}_in_{index}"] for index in range(len(LEVELS))]
-        if np.any(np.diff(inputs) < 0.05):
-            raise MeasurementError(f"the {stage}'s input levels do not rise by at least 50 mV each")
+        points = sorted((result[f"{stage}_in_{index}"], result[f"{stage}_out_{index}"]) for index in range(len(LEVELS)))
+        inputs = [level for level, _ in points]
+        if np.any(np.diff(inputs) < 1e-3):
+            raise MeasurementError(f"two of the {stage}'s input levels lie within 1 mV")
+        for index, (level, output) in enumerate(points):
+            result[f"{stage}_in_{index}"], result[f"{stage}_out_{index}"] = level, output
         print(f"note: {stage} output - input " + ", ".join(
             f"{(result[f'{stage}_out_{index}'] - result[f'{stage}_in_{index}']) * 1e3:+.3f} mV at {inputs[index]:.3f} V"
             for index in range(len(LEVELS))))

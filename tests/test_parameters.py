@@ -121,6 +121,21 @@ def test_curve_parameters():
     assert set(curves) == set(p.CURVES)
 
 
+def test_curve_parameters_order_a_follower_stuck_above_the_bottom():
+    print("curves from a staircase whose follower cannot reach the bottom level")
+    time, source, fol, hld, vout = staircase_record()
+    first = time >= p.START
+    early = first & (time < p.START + p.CURVE_STEP)
+    fol[early] += 0.3
+    hld[early] += 0.3
+    vout[early] += 0.3
+    curves = p.curve_parameters(time, source, fol, hld, vout)
+    inputs = [curves[f"hold_in_{index}"] for index in range(len(p.LEVELS))]
+    assert inputs == sorted(inputs)
+    assert curves["hold_in_1"] == pytest.approx(p.LEVELS[0] + 0.3004, abs=1e-6)
+    assert curves["follower_out_0"] - curves["follower_in_0"] == pytest.approx(0.3004, abs=1e-6)
+
+
 def test_curve_parameters_reject_a_leaking_hold():
     print("curves from a staircase whose held level drifts")
     with pytest.raises(p.MeasurementError):

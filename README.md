@@ -112,9 +112,10 @@ Other targets are `make gds` (draws the core into `build/layout/redac_core.gds` 
 | 0 | VREFL | open | on | holds | CHOP and ORDER may change |
 | 1 to 16 | digit k-1 | closed | off | holds | idle |
 | 17 | last digit | open | off | tracks in output frames from the falling edge in 17 | idle |
-| 18, 19 | open | open | off | tracks in output frames, opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
+| 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge in 18 (NARROW high) | idle |
+| 19 | open | open | off | opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
 
-A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD is launched on the falling edge in clock 17, half a clock after the end switch opens, so the hold capacitor never loads FOL while the last digit charges RCN. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form and strobes the comparator between the held and the live level.
+A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD is launched on the falling edge in clock 17, half a clock after the end switch opens, so the hold capacitor never loads FOL while the last digit charges RCN. NARROW opens the hold's wide switch a clock later, so the sample is taken through the narrow path, whose 10 kOhm of rppd narrows the band of the follower's noise that the hold passes. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form and strobes the comparator between the held and the live level.
 
 ## Files
 

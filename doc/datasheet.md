@@ -2,7 +2,7 @@
 
 The macro is a 10-bit serial relaxation DAC for IHP SG13G2. It converts a code into a voltage between VREFL (0.25 V) and VREFH (1.25 V) once every 20 clocks of a 10 MHz clock, so the output updates at 500 kS/s. It sets the baseband DC-offset correction of a low-IF receiver, where its INL over temperature after a single trim at 27 C is the figure that matters.
 
-A three-state driver switches one end of a resistor pair to VREFH or VREFL, or leaves it open, and the pair charges a 4.1 pF cap_cmim capacitor LSB first, one digit a clock over 16 clocks. The radix of this network, r = exp(T/tau), is about 1.67 and not 2, so the logic rewrites each binary code as 16 digits of radix r from a table of digit weights. A 9-bit trim word sets that table. You find the word once, at 27 C, with the trim procedure below, and the resistor pair's temperature coefficients cancel so that tau and with it the word hold from -40 to 105 C. A unity-gain follower isolates the RC node, a hold capacitor and a two-stage Miller buffer drive VOUT, and a chopped comparator compares two forms of one code during the trim.
+A three-state driver switches one end of a resistor pair to VREFH or VREFL, or leaves it open, and the pair charges a 4.1 pF cap_cmim capacitor LSB first, one digit a clock over 16 clocks. The radix of this network, r = exp(T/tau), is about 1.67 and not 2, so the logic rewrites each binary code as 16 digits of radix r from a table of digit weights. A 9-bit trim word sets that table. You find the word once, at 27 C, with the trim procedure below, and the resistor pair's temperature coefficients cancel so that tau and with it the word hold from -40 to 105 C. A unity-gain follower isolates the RC node, a hold capacitor and a two-stage Miller buffer drive VOUT (the hold tracks through a narrow path for its last 100 ns, which narrows the band of noise that it samples), and a chopped comparator compares two forms of one code during the trim.
 
 The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic from DVDD of 1.08 to 1.32 V on sg13g2_stdcell.
 
@@ -35,7 +35,8 @@ A frame is 20 clocks. The logic launches the driver's controls on the falling cl
 | 0 | VREFL | open | on | holds | CHOP and ORDER may change |
 | 1 to 16 | digit k-1 | closed | off | holds | idle |
 | 17 | last digit | open | off | tracks in output frames, from the falling edge | idle |
-| 18, 19 | open | open | off | tracks in output frames, opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
+| 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge | idle |
+| 19 | open | open | off | opens at the falling edge | strobed at the falling edge in compare frames |
 
 A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1 and held on VOUT from the middle of clock 19 of frame n+1. The latency is therefore two frames, and VOUT is settled to 0.5 LSB within 1 us of that point.
 
@@ -45,7 +46,7 @@ READY falls in the clock in which TRIM differs from the word of the table in use
 
 The trim compares one code written two ways, on either side of the break where digit 15 first turns on. In the first form (V_A) digit 15 is withheld and the lower digits carry the code, and in the second (V_B) the code is converted normally. Raise CALIBRATE for one frame with CODE set. The next frame converts and holds the first form, the frame after it converts the other form and strobes the comparator between the held and the live level, and DONE then marks a valid DECISION. V_A above V_B means that the word is too small.
 
-`python3 -m redac.calibrate` is the procedure that a tester runs. For each trial word it chooses the code from B to B+31 (B is the least code that uses digit 15) whose two forms leave the closest residues, using the logic's own arithmetic. It searches the nine bits MSB first four times, with CHOP 0 and 1 and ORDER 0 and 1, and stores the rounded mean of the four words. CHOP cancels the comparator's offset and ORDER the hold's pedestal. The procedure talks to the macro through a small interface (set the word, run one calibration cycle, read DECISION), so a tester's interface can replace the model's.
+`python3 -m redac.calibrate` is the procedure that a tester runs. For each trial word it chooses the code from B to B+31 (B is the least code that uses digit 15) whose two forms leave the closest residues, using the logic's own arithmetic. It searches the nine bits MSB first sixteen times, four times in each state of CHOP and ORDER. Each pass ends on the floor of the null, so the procedure stores the mean of the sixteen words plus half a step, rounded with halves going up, which is the word nearest to the null when noise spreads the passes. CHOP cancels the comparator's offset and ORDER the hold's pedestal. The procedure talks to the macro through a small interface (set the word, run one calibration cycle, read DECISION), so a tester's interface can replace the model's.
 
 ## Electrical characteristics
 
