@@ -208,3 +208,106 @@ Review of the plan for corners, layout, model and logic
      - minor
      - The trim bench measures only the RC path's parameters and converts the calibration code on the core, driven at the logic's edges, instead of the whole macro with the logic in d_cosim. One run takes 80 to 100 s of one core.
      - ``cpu_s`` of every trim run, and the CI time in the README.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landing with the drawn core was read cell by cell, run from a clean clone, and its blocks and model were run at single points outside CI. The repairs below follow from it. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - ``make`` on a fresh clone stopped for want of the drawn core, and ``.ci/run`` printed no pending list when the tests failed.
+     - minor
+     - The convert target depends on the layout, and ``.ci/run`` prints ``signoff/pending`` before it exits with the status of ``make test``.
+     - The clean-clone run (README, Results).
+   * - R14
+     - The buffer's input pair left saturation below about 0.4 V at fast_hot, so VOUT - HLD bent by up to 1.66 mV from the line through its ends.
+     - serious
+     - The pair's wells are tied to AVDD, which keeps it saturated down to 0.24 V at no extra current. The output NMOS is wider for loop gain at 0.25 V, and the bias devices are longer for noise.
+     - Project row ``buffer_line`` on bench ``buffer_line`` (VOUT - HLD from the line over 0.24 to 1.25 V at 3.0, 3.3 and 3.6 V), 0.010, 0.005 and 0.038 mV at typical, slow_cold and fast_hot in the clean-clone run at commit 0a469c1. Row ``buffer_loop_gain`` now holds, 80.6 dB at fast_hot (85.2 and 86.7 dB at typical and slow_cold), with a phase margin of 64.1 to 68.8 degrees.
+   * - R15
+     - The model took the follower, the hold and the buffer as lines through four held levels, which miss the bottom of the span.
+     - serious
+     - Each is a transfer curve at six levels from 0.24 V to VREFH, from a slow staircase through the three blocks at each of the nine points, and the model interpolates it.
+     - Project row ``model_vout`` on bench ``convert``: the model's VOUT against the transistors' at the converted codes, with the model's parameters from the same run, 0.249 and 0.341 LSB at typical and fast_hot, and 0.626 LSB at slow_cold, where HLD still closes on a slewing FOL when the hold opens (pending).
+   * - R16
+     - The search kept the floor of the null, so the stored word was one step low for about half the parts.
+     - serious
+     - Sixteen passes, four in each CHOP and ORDER state. The word is the mean of their floor words plus half a step, rounded with halves going up.
+     - The tests of the procedure with the null swept across a step, with noise and without. Without noise every pass ends on the same floor, so the rule stores the floor plus one for any fraction, and those cases stay as listed misses.
+   * - R17
+     - The model rows rested on one noise seed, and about one seed in ten gave a word that failed INL and DNL at fast_hot.
+     - serious
+     - The model bench searches with 8 fixed seeds and judges INL, DNL and SNDR at every word that they find, the worst printed with its word and seeds.
+     - Rows ``inl_temperature``, ``dnl`` and ``sndr`` on bench ``model``, which stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot.
+   * - R18
+     - The trim bench searched on an ideal comparator and silent blocks.
+     - serious
+     - The trim bench measures the corner's full parameters (the comparator's offset and noise, the follower's and the buffer's noise) and runs the same search as the model bench.
+     - Bench ``trim`` (rows ``va_vb`` and ``model_agreement``). Its ``cpu_s`` rose to 119 to 155 s of one core, within the 4 minutes.
+   * - R19
+     - The convert bench converted at the word nearest to exp(-T/tau), not at the searched word.
+     - serious
+     - The convert bench measures the corner's parameters and searches its word on the model in its own run.
+     - Rows ``function_typical``, ``function`` and ``function_decisions`` on bench ``convert``, which prints the word.
+   * - R20
+     - The buffer's noise was measured with HLD floating, at levels that the product never holds.
+     - minor
+     - The follower's noise is read at HLD in the hold's narrow phase and the buffer's at VOUT with the hold open, both with the level at 0.65 V, the hold capacitor kept there by 1 MOhm of rhigh whose own noise is taken out.
+     - The model bench's parameter files (``noise_follower``, ``noise_buffer``), 0.173 and 0.178 mV at typical, so 0.248 mV in each held sample, and 0.239 and 0.259 mV at slow_cold and fast_hot.
+   * - R21
+     - The note on SNDR at the trim point blamed the follower's output devices, where the input side makes the noise.
+     - minor
+     - The note is corrected.
+     - The note on SNDR at the trim point.
+   * - R22
+     - SNDR missed 56 dB with 0.44 mV rms in each held sample.
+     - serious
+     - The hold tracks through a narrow path (a small switch in series with 10 kOhm of rppd) for the last 100 ns, after a new logic output, NARROW, opens the wide switch. The follower's input source followers are twice as wide with 2.5 uA each.
+     - Row ``sndr`` on bench ``model``, 56.65, 57.59 and 57.86 dB at slow_cold, typical and fast_hot, short of the 57.5 dB aimed at only at slow_cold. Project row ``follower_noise`` on bench ``hold_noise``, 0.163 to 0.225 mV against 0.18 mV (pending). The follower_settle testbench prints FOL 75 ns before the opening and HLD at the opening, 5.88 and 1.24 mV at slow_cold against 0.1 mV (pending rows follower_early and hold_settle), and FOL at the opening reads 0.114 mV there (pending row follower_settling). Row ``power``, 388.8 uW.
+
+Review of the plan's revision after the drawn core
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A comparator offset of 5 to 10 mV puts each CHOP state's null 14 to 28 steps away, where averaging the passes does not land on the nearest word.
+     - serious
+     - The offset is removed before the word search, down to about 1 mV, in the comparator or in the procedure.
+     - Pending (row ``comparator_offset``). The model's nominal comparator has an offset of 0.05 mV, so the averaging of the passes is not tested against a real offset here, where the search lands within a step of the nearest word.
+   * - 20
+     - The va_vb budget at fast_hot does not close with half a step and the resistor's mismatch.
+     - serious
+     - The kit's offset within 0.05% of tau and sigma(tau) within 0.04%, with the nearest word.
+     - Row ``va_vb``, now 0.63 to 0.84 mV at the worst sample of each corner against 0.98 mV with the nearest word, though the kit's draws stay off centre and the budget is not closed.
+   * - 21
+     - The SNDR budget mixed quantisation into the static error.
+     - serious
+     - SNDR is judged at the words of 8 noise seeds, the worst printed with the record without noise.
+     - Row ``sndr`` and figure ``sndr_silent_db`` on bench ``model``, 57.69 to 59.58 dB without noise, short of the 59.7 dB aimed at.
+   * - 22
+     - The follower's noise cut does not fit the power row alone, and narrows the hold's settling.
+     - serious
+     - A narrow last phase of the hold, FOL within 0.1 LSB about 175 ns after the end switch opens at slow_cold, HLD within 0.1 LSB at the opening, power at most 430 uW.
+     - R22.
+   * - 23
+     - The well under the string loads DRV.
+     - minor
+     - The well's junction capacitance in the schematic, and the skew row with it.
+     - Pending (row ``last_digit``).

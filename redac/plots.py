@@ -96,8 +96,13 @@ def inl_temperature(pyplot, models, out):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         figures = read_figures(models / corner / "command.log")
+        if "word" not in figures:
+            raise PlotError(f"{models / corner / 'command.log'} names no word")
+
+        # the first seed's word, whose levels the other curves show too
+        word = int(figures["word"])
         for supply, style in zip(SUPPLIES, (":", "-", "--")):
-            names = [f"{point_name(temperature, supply)}_inl_lsb" for temperature in TEMPERATURES]
+            names = [f"word_{word}_{point_name(temperature, supply)}_inl_lsb" for temperature in TEMPERATURES]
             if missing := [name for name in names if name not in figures]:
                 raise PlotError(f"{models / corner / 'command.log'} has no {', '.join(missing)}")
             axes.plot(TEMPERATURES, [figures[name] for name in names], style, marker="o",
@@ -105,7 +110,7 @@ def inl_temperature(pyplot, models, out):
     axes.axhline(3.0, color="red", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("worst INL (LSB)")
-    axes.set_title("INL with the 27 C word held (model)")
+    axes.set_title("INL with the 27 C word held, first seed's word (model)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=3)
     save(figure, out / "inl_temperature.png", models)

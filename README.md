@@ -22,29 +22,29 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 425aabc (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
+Every figure below comes from the clean-clone runs of `.ci/run` at commits 0a469c1 and a77aed1 (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). The second run differs from the first only in the model bench's handling of a follower that cannot reach the bottom of the span, which the planted tail fault needs, and its bench figures are those of the first. In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
 
 | row | limit | worst | bench | source | status |
 |---|---|---|---|---|---|
 | tau_drift (redac_core.toml), -40 to 105 C, 3.0 and 3.6 V | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core alone | met |
 | tau_drift (redac.toml) | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core | met |
-| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 1.568 mV (fast_hot, sample 5); 0.673 and 0.621 mV at typical and slow_cold | trim | extracted core | open: the kit's resistor mismatch is drawn one sigma off zero |
-| model_agreement | at most 0.5 LSB | 0.140 LSB (slow_cold) | trim | model against extracted core | met |
-| inl_temperature | at most 3 LSB | 2.68 LSB (fast_hot) | model | model | met |
-| dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.893 LSB (typical) | model | model | met |
-| sndr, 5.0 kHz, 27 C | at least 56 dB | 55.04 dB (slow_cold) | model | model | open |
-| inl_temperature_stretch | at most 1 LSB | 2.68 LSB | model | model | stretch, missed |
-| dnl_temperature_stretch | at most 0.9 LSB | 3.27 LSB (fast_hot) | model | model | stretch, missed |
-| buffer_settling | at most 1000 ns | 312 ns (slow_cold) | settle | extracted core | met |
-| power, typical, comparator idle | at most 450 uW | 380.7 uW, of which the logic 60.7 uW | power | extracted core and routed logic | met |
-| function_typical | at most 2 LSB | 0.69 LSB | convert | extracted core | met |
-| function | at most 3 LSB | 1.33 LSB (fast_hot) | convert | extracted core | met |
+| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 0.843 mV (fast_hot); 0.725 and 0.626 mV at typical and slow_cold | trim | extracted core | met |
+| model_agreement | at most 0.5 LSB | 0.181 LSB (slow_cold) | trim | model against extracted core | met |
+| inl_temperature | at most 3 LSB | 2.70 LSB (fast_hot) | model | model, worst of the words of 8 seeds | met |
+| dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.777 LSB (fast_hot) | model | model, worst of the words of 8 seeds | met |
+| sndr, 5.0 kHz, 27 C | at least 56 dB | 56.65 dB (slow_cold); 57.59 and 57.86 dB at typical and fast_hot | model | model, worst of the words of 8 seeds | met |
+| inl_temperature_stretch | at most 1 LSB | 2.70 LSB | model | model | stretch, missed |
+| dnl_temperature_stretch | at most 0.9 LSB | 3.36 LSB (fast_hot) | model | model | stretch, missed |
+| buffer_settling | at most 1000 ns | 356 ns (slow_cold) | settle | extracted core | met |
+| power, typical, comparator idle | at most 450 uW | 388.8 uW, of which the logic 61.8 uW | power | extracted core and routed logic | met |
+| function_typical | at most 2 LSB | 0.74 LSB | convert | extracted core | met |
+| function | at most 3 LSB | 1.13 LSB (slow_cold) | convert | extracted core | met |
 | function_decisions | 0 errors | 0 | convert | extracted core | met |
-| follower_stability | at least 60 degrees | 62.7 degrees (fast_hot) | follower_loop | extracted comparator | met |
-| buffer_stability | at least 60 degrees | 69.8 degrees (fast_hot) | buffer_loop | schematic | met |
+| follower_stability | at least 60 degrees | 62.2 degrees (fast_hot) | follower_loop | extracted comparator | met |
+| buffer_stability | at least 60 degrees | 64.1 degrees (fast_hot) | buffer_loop | schematic | met |
 | bias_startup | at most 10 us | 0.21 us | startup | schematic | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | RTL with the model | met |
-| flow_setup, flow_hold, flow_routing | slack at least 0, no violation | 9.65 ns, 0.113 ns, 0 | flow | routed logic | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, no violation | 9.64 ns, 0.09 ns, 0 | flow | routed logic | met |
 | end_charge (project) | at most 0.3 mV | 0.065 mV (slow_cold) | end_charge | extracted core | met |
 | last_digit (project) | at most 50 ps | 164 ps (fast_hot) | end_charge | extracted core | open: single-pulse reference |
 | rcn_nonlinear_cap (project) | at most 0.5% | 0.481% (fast_hot) | rcn_cap | schematic of the RC network | met |
@@ -54,19 +54,22 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 425aabc
 | comparator_kickback (project) | at most 0.1 mV | 0.111 mV (fast_hot) | comparator | extracted core | open |
 | comparator_overdrive (project) | 0 errors | 0 | comparator | extracted core | met |
 | level_delay (project) | at most 20 ns | 1.03 ns (slow_cold) | levels | schematic | met |
-| follower_settling (project) | at most 0.1 mV | 0.078 mV (slow_cold) | follower_settle | extracted core | met |
+| follower_settling (project) | at most 0.1 mV | 0.114 mV (slow_cold) | follower_settle | extracted core | open |
+| follower_noise (project), sampled in the narrow phase | at most 0.18 mV | 0.225 mV (fast_hot); 0.191 and 0.163 mV at typical and slow_cold | hold_noise | schematic | open |
 | follower_loop_gain (project) | at least 80 dB | 65.8 dB (fast_hot, 0.2 V) | follower_loop | schematic | open |
-| buffer_loop_gain (project) | at least 80 dB | 72.5 dB (fast_hot, 0.25 V) | buffer_loop | schematic | open |
-| hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.067, 0.046, 0.059 mV | hold | schematic | met |
+| buffer_loop_gain (project) | at least 80 dB | 80.6 dB (fast_hot, 0.25 V) | buffer_loop | schematic | met |
+| buffer_line (project), VOUT - HLD from the line over 0.24 to 1.25 V | at most 0.1 mV | 0.038 mV (fast_hot) | buffer_line | schematic | met |
+| model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.626 LSB (slow_cold, code 1023); 0.249 and 0.341 LSB at typical and fast_hot | convert | model against extracted core | open |
+| hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.374, 0.082, 0.048 mV | hold | schematic | met |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The words that the search found are 270, 425 and 88 at typical, slow_cold and fast_hot. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 9.25, 22.1 and 2.20 LSB at typical, slow_cold and fast_hot against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The comparator and the follower then measure at every crossing, and the hold's testbench loses its operating point at one cold crossing or the other (pending row crossing_hold_start).
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The search stores the nearest word. For the 8 noise seeds of the model bench it stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot, and the trim and convert benches, which search once in their own runs, stored 270, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 59.08, 57.69 and 59.58 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold and buffer.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
-| one trim run | 65 to 72 s of one core | the clean-clone run at commit 425aabc, 27 runs |
-| one convert run, whole macro | 483 to 540 s of one core | the clean-clone run at commit 425aabc, three corners |
-| one model run, nine points | 427 to 433 s of CPU, in three processes | the clean-clone run at commit 425aabc, three corners |
-| `.ci/run` on a clean clone, 8 cores | 36 minutes (2162 s), over the 30 aimed at | commit 425aabc |
+| one trim run | 119 to 155 s of one core | the clean-clone run at commit 0a469c1, 27 runs |
+| one convert run, whole macro | 662 to 685 s of one core | the clean-clone run at commit 0a469c1, three corners |
+| one model run, nine points | 761 to 777 s of CPU, in three processes | the clean-clone run at commit 0a469c1, three corners |
+| `.ci/run` on a clean clone, 8 cores | {CI_TIME} | commit a77aed1 |
 
 ## Sign-off
 

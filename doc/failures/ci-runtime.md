@@ -12,3 +12,7 @@ The run folders of that run show where the time went. Each run of a bench takes 
 - The model bench measures its nine points in three worker processes, so it takes about 150 s when cores are free (173 s at typical beside other runs, against 410 s), with the same figures.
 - The project's own rows start with the comparator and end_charge, the longest runs.
 - The power bench now routes the logic with the stock flow itself, which adds about 700 s of CPU time (two threads for about 400 s) beside its own transient.
+
+## After the searched word everywhere
+
+The clean-clone run at commit 0a469c1 took 2989 s for the tests and signoff (50 minutes), of which the spec phase took 2389 s and the fault check 461 s. Three changes added CPU time, each for a row that needs it. The trim bench's 27 runs each measure the corner's full parameters and search sixteen passes (119 to 155 s each, against 65 to 72 s), the convert bench measures its corner's parameters and searches its own word (662 to 685 s, against 483 to 540 s), and the model bench measures each point's stage curves and judges every word that 8 seeds store (761 to 777 s of CPU, against 427 to 433 s). Nothing is cached between benches, so every run of the nominal part's parameters is repeated in each of the trim bench's mismatch samples. A trim bench that measures the nominal part once for its eight samples is the next step, and it needs a rule for what may be shared between the runs of one bench.

@@ -25,3 +25,7 @@ The bench now converts the sine at each word that the search stores for 8 noise 
 The model without noise puts the null at 270.4, 422.3 and 84.5 (V_A - V_B on the calibration cycle at the words either side), so every seed stored the nearest word or its neighbour, and at fast_hot the two lie within 2 uV of a half step. At typical the nearest word reads 0.6 dB more than the floor word 269 of the earlier search and meets the 56 dB row, but slow_cold and fast_hot still miss it, and every corner stays 1.2 to 1.8 dB under the 57.5 dB aim. Without noise the record misses the 59.7 dB aim at typical and slow_cold by 0.4 and 1.8 dB, so the static error of the transfer at 27 C is too large there as well as the noise.
 
 The row sndr stays open after these attempts. More output current would not help, since the output devices make 1% of the sampled noise. Meeting the row needs less noise from the follower's front end and bias branches, and a narrower noise bandwidth as the hold opens, at the same settling.
+
+## With the narrow hold phase
+
+The fix that met the row is in the follower and the hold: the follower's input source followers are twice as wide at 2.5 uA each, and the hold tracks through a narrow path (a small switch in series with 10 kOhm of rppd) for its last 100 ns, after NARROW opens the wide switch. The noise of each held sample fell from 0.44 to 0.248 mV at typical (0.173 mV from the follower, 0.178 mV from the buffer), and the model took the follower, the hold and the buffer as curves. The clean-clone run at commit 0a469c1 read SNDR of 57.59, 56.65 and 57.86 dB at typical, slow_cold and fast_hot at the worst word of the 8 seeds, and 59.08, 57.69 and 59.58 dB without noise. The 57.5 dB aimed at is missed at slow_cold, and the record without noise misses 59.7 dB at every corner, because the static error of the transfer at 27 C (INL 0.8 to 1.0 LSB at slow_cold) sets it there.
