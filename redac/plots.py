@@ -60,6 +60,9 @@ def read_tau(path):
 def save(figure, path, source):
     """Write a small PNG that names its generator and the run it was drawn from."""
     figure.tight_layout()
+    source = Path(source).resolve()
+    if source.is_relative_to(ROOT):
+        source = source.relative_to(ROOT)
     figure.savefig(path, dpi=100, metadata={"Software": "python3 -m redac.plots (make datasheet)",
                                             "Source": str(source)})
     print(f"wrote {path.relative_to(ROOT)}", flush=True)
