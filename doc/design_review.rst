@@ -139,7 +139,7 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
      - Block budgets missed at the corners: the follower's and the buffer's loop gain, the end switch's resistance change and the nonlinear capacitance on RCN.
      - minor
      - The RCN capacitance falls to 0.39 to 0.48% with a long, narrow dummy, and the end switch changes by 10 to 16 Ohm at the corners against the budget scaled with R (25 Ohm). The loop gains stay short at the bottom of the span after three attempts each.
-     - Project rows ``rcn_nonlinear_cap``, ``end_switch_change``, ``follower_loop_gain`` and ``buffer_loop_gain``. The last two are pending with their figures.
+     - Project rows ``rcn_nonlinear_cap``, ``end_switch_change``, ``follower_loop_gain`` and ``buffer_loop_gain``. The follower's row is pending with its figure, and the buffer's holds since its pair's wells sit on AVDD (R14).
    * - R7
      - Tau mismatch of about 0.3% (1 sigma) spreads V_A - V_B past the limit with one word per corner.
      - serious
@@ -187,12 +187,12 @@ Review of the plan for corners, layout, model and logic
      - One word per corner leaves va_vb to the tau mismatch, about 0.3% (1 sigma) in the first network.
      - serious
      - The trim bench searches one word per corner on the model with the nominal part's parameters and checks it on all 8 samples, and the network is sized for 0.068% (R7).
-     - Bench ``trim`` (row ``va_vb``). The nominal parts read 0.007 to 0.40 mV, but the kit draws each resistor's mismatch about one sigma off zero, so the samples sit 0.5 to 0.8 mV higher and the row is pending with that cause.
+     - Bench ``trim`` (row ``va_vb``). The kit draws each resistor's mismatch about one sigma off zero, so the samples sit higher than the nominal part, but with the nearest word the worst sample reads 0.63 to 0.84 mV at the three corners and the row holds (clean-clone run at commit 0a469c1).
    * - 15
      - A model fitted to the run it is compared with agrees by construction.
      - serious
      - The model takes its parameters from the block simulations of the nominal part, and nothing is fitted to the transistor run. The model also carries the skew between DRV's edges, without which it missed by 0.52 LSB.
-     - Row ``model_agreement`` on bench ``trim``, 0.10 to 0.14 LSB.
+     - Row ``model_agreement`` on bench ``trim``, 0.09 to 0.18 LSB, and project row ``model_vout`` on bench ``convert`` (R15).
    * - 16
      - A TRIM change in clock 18 or 19 is sampled while READY is still high.
      - serious
@@ -202,11 +202,11 @@ Review of the plan for corners, layout, model and logic
      - A fault in a drawn child's schematic fails LVS, which is a crash and no catch.
      - minor
      - The fault that moves a model figure patches a block still simulated from its schematic: the follower's tail device typed at a tenth of its width.
-     - The ``[[fault]]`` on row ``inl_temperature``. With the fault, the fault check's model bench gave INL 9.25, 22.1 and 2.20 LSB at typical, slow_cold and fast_hot (the fault check of the clean-clone run at commit 425aabc). Its first run stopped at slow_cold on the noise deck's operating point (note on the noise operating point of the driver).
+     - The ``[[fault]]`` on row ``inl_temperature``. With the fault, the fault check's model bench gave INL 14.9 and 418.7 LSB at typical and slow_cold (the clean-clone run at commit a77aed1, after the stage curves were ordered by their inputs so that a follower stuck above the bottom still gives a figure).
    * - 18
      - The 4-minute trim run was proven on a shorter bench.
      - minor
-     - The trim bench measures only the RC path's parameters and converts the calibration code on the core, driven at the logic's edges, instead of the whole macro with the logic in d_cosim. One run takes 80 to 100 s of one core.
+     - The trim bench converts the calibration code on the core, driven at the logic's edges, instead of the whole macro with the logic in d_cosim. With the corner's full parameters measured in each run (R18), one run takes 119 to 155 s of one core.
      - ``cpu_s`` of every trim run, and the CI time in the README.
 
 Review of the drawn core and the model

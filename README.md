@@ -62,14 +62,14 @@ Every figure below comes from the clean-clone runs of `.ci/run` at commits 0a469
 | model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.626 LSB (slow_cold, code 1023); 0.249 and 0.341 LSB at typical and fast_hot | convert | model against extracted core | open |
 | hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.374, 0.082, 0.048 mV | hold | schematic | met |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The search stores the nearest word. For the 8 noise seeds of the model bench it stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot, and the trim and convert benches, which search once in their own runs, stored 270, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 59.08, 57.69 and 59.58 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold and buffer.
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The search stores the nearest word. For the 8 noise seeds of the model bench it stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot, and the trim and convert benches, which search once in their own runs, stored 270, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 59.08, 57.69 and 59.58 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 14.9 and 418.7 LSB at typical and slow_cold against 3 LSB in the run at commit a77aed1) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold and buffer.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
 | one trim run | 119 to 155 s of one core | the clean-clone run at commit 0a469c1, 27 runs |
 | one convert run, whole macro | 662 to 685 s of one core | the clean-clone run at commit 0a469c1, three corners |
 | one model run, nine points | 761 to 777 s of CPU, in three processes | the clean-clone run at commit 0a469c1, three corners |
-| `.ci/run` on a clean clone, 8 cores | {CI_TIME} | commit a77aed1 |
+| `.ci/run` on a clean clone, 8 cores | 56 minutes (3351 s), over the 30 aimed at | commit a77aed1 |
 
 ## Sign-off
 
