@@ -14,6 +14,11 @@ RELEASED_AFTER = 140e-9
 BEFORE = 2e-9
 LEAST_OVERDRIVE = 0.1e-3
 
+# nets of the drawn core that switch at every decision, and the nets they must not reach
+DECISION_NETS = ("strobe", "xcmp_strb", "xcmp_ltail", "xcmp_l1", "xcmp_l2", "xcmp_op", "xcmp_on", "xcmp_opb",
+                 "xcmp_onb", "xcmp_q", "xcmp_qb", "xcmp_s1x", "xcmp_s2x", "xcmp_ob", "out")
+INPUT_NETS = ("xcmp_xa", "xcmp_xb", "hld", "fol")
+
 
 def strobe_times(table):
     strobe = table["v(strobe)"]
@@ -71,6 +76,55 @@ def input_noise(noise, gain):
     return output / float(gain["gain"][0])
 
 
+def couplings(lines, cell="redac_core"):
+    """Capacitance between each decision net and each input net of the extracted cell, in farad.
+
+    Pieces of one net (NET__n under resistance extraction) count as the net.
+    """
+    found = {(source, victim): 0.0 for source in DECISION_NETS for victim in INPUT_NETS}
+    inside, seen = False, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, seen = True, True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise MeasurementError(f"capacitor line without two nets and a value: {line.strip()}")
+            first, second = (word.lower().split("__")[0] for word in words[1:3])
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise MeasurementError(f"capacitor {words[0]} has no value: {words[3]}") from None
+            for source, victim in ((first, second), (second, first)):
+                if (source, victim) in found:
+                    found[source, victim] += value
+    if not seen:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    return found
+
+
+def print_couplings(path):
+    """The coupling of the decision nets onto each input, as figures in aF."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: missing")
+    with open(path) as netlist:
+        lines = netlist.read().splitlines()
+    if not any("extracted by" in line for line in lines[:5]):
+        print(f"note: {os.path.basename(path)} holds the core's schematic, so no coupling is printed")
+        return
+    found = couplings(lines)
+    for victim in INPUT_NETS:
+        sources = sorted(((value, source) for (source, other), value in found.items() if other == victim), reverse=True)
+        listed = ", ".join(f"{source} {value * 1e18:.1f}" for value, source in sources if value > 0) or "none"
+        print(f"note: coupling onto {victim} in aF: {listed}")
+        print(f"coupling_{victim.removeprefix('xcmp_')}_af = {sum(value for value, _ in sources) * 1e18:.2f}")
+
+
 def run(directory, chops, levels):
     errors, delays, kick = 0, [], 0.0
     for chop in chops:
@@ -98,6 +152,7 @@ def run(directory, chops, levels):
     print(f"kickback_mv = {kick * 1e3:.4f}")
     print(f"overdrive_errors = {errors}")
     print(f"noise_uv = {noise * 1e6:.2f}")
+    print_couplings(os.path.join(directory, "cells.spice"))
 
 
 def main(argv=None):

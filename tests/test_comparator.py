@@ -88,6 +88,24 @@ def write_run(folder, errors_in):
     write_table(folder / "noise.dat", "frequency",
                 {"frequency": frequency, "onoise_spectrum": 100e-9 / np.sqrt(1 + (frequency / 8e6) ** 2)})
     write_table(folder / "gain.dat", "frequency", {"frequency": frequency, "gain": np.full_like(frequency, 10.0)})
+    (folder / "cells.spice").write_text(EXTRACTED)
+
+
+EXTRACTED = """* The cells of bench comparator
+* redac_core, extracted by Magic
+.subckt redac_core EN D CONNECT CK RST CHOP STROBE CMP_EN VREFH VREFL RCN HLD FOL IBIAS OUT AVDD VSS
+X0 xcmp_xa xcmp_crossed FOL VSS sg13_hv_nmos w=1u l=0.45u
+Cw1 xcmp_strb xcmp_xa 2e-17
+Cw2 xcmp_xa xcmp_q 1e-17
+Cw3 HLD OUT 3.5e-18
+Cw4 xcmp_xb__2 xcmp_op 4e-17
+Cw5 xcmp_xa AVDD 9e-16
+Cw6 FOL xcmp_xa 8e-16
+.ends redac_core
+.subckt redac_hold IN OUT HOLD NARROW AVDD VSS
+C1 OUT VSS 2e-12
+.ends redac_hold
+"""
 
 
 def figures(output):
@@ -113,4 +131,33 @@ def test_run_fails_on_a_missing_file(tmp_path):
 def test_run_fails_on_a_garbled_spectrum(tmp_path):
     write_run(tmp_path, None)
     (tmp_path / "gain.dat").write_text(" frequency gain\n 1e3 abc\n")
+    assert comparator.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_couplings_sum_each_decision_net_onto_each_input_in_both_orders():
+    found = comparator.couplings(EXTRACTED.splitlines())
+    assert found["xcmp_strb", "xcmp_xa"] == pytest.approx(2e-17)
+    assert found["xcmp_q", "xcmp_xa"] == pytest.approx(1e-17)
+    assert found["out", "hld"] == pytest.approx(3.5e-18)
+    assert found["xcmp_op", "xcmp_xb"] == pytest.approx(4e-17)
+    assert sum(found.values()) == pytest.approx(2e-17 + 1e-17 + 3.5e-18 + 4e-17)
+
+
+def test_run_prints_the_coupling_onto_each_input(tmp_path, capsys):
+    write_run(tmp_path, None)
+    assert comparator.main(["--dir", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["coupling_xa_af"]) == pytest.approx(30.0)
+    assert float(printed["coupling_xb_af"]) == pytest.approx(40.0)
+    assert float(printed["coupling_hld_af"]) == pytest.approx(3.5)
+    assert float(printed["coupling_fol_af"]) == pytest.approx(0.0)
+
+
+def test_run_fails_without_the_netlist_or_with_a_garbled_one(tmp_path):
+    write_run(tmp_path, None)
+    (tmp_path / "cells.spice").unlink()
+    assert comparator.main(["--dir", str(tmp_path)]) == 1
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("4e-17", "four"))
+    assert comparator.main(["--dir", str(tmp_path)]) == 1
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("redac_core", "redac_other"))
     assert comparator.main(["--dir", str(tmp_path)]) == 1
