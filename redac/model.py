@@ -3,12 +3,17 @@
 import concurrent.futures
 import sys
 
-from redac import linearity, modelsim, parameters, top
+from redac import calibrate, linearity, modelsim, parameters, top
 
 TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (3.0, 3.3, 3.6)
 TRIM_POINT = (27, 3.3)
 SEEDS = tuple(range(1, 9))
+# 3 sigma of the comparator's offset before chopping: sigma 5.3 mV over 8 mismatch samples of the
+# extracted core (comparator_offset bench at typical, run outside CI at d38bfa5)
+OFFSET_3SIGMA = 16e-3
+OFFSET_CASES = (("nominal", 0.0), ("plus", OFFSET_3SIGMA), ("minus", -OFFSET_3SIGMA))
+NEAR = 2
 # Three worker processes: the nine points take a third of the time when cores are free, as in
 # the planted-fault runs, and the same CPU time when they are not.
 WORKERS = 3
@@ -61,14 +66,98 @@ def summary(inl, dnl):
     }
 
 
-def search_seeds(model, path, seeds=SEEDS):
-    """The stored word of the search for each noise seed."""
-    words = {}
+def search_seeds(model, path, seeds=SEEDS, label=None):
+    """The stored word, the floor words and each CHOP state's offset in LSB of the search for each noise seed."""
+    found = {}
     for seed in seeds:
-        words[seed], floors = model.search(path, seed)
-        print(f"note: seed {seed} passes ended on {', '.join(str(each) for each in floors)}")
-        print(f"seed_{seed}_word = {words[seed]}", flush=True)
-    return words
+        found[seed] = model.searched(path, seed)
+        word, floors, shift = found[seed]
+        name = f"seed_{seed}" if label is None else f"{label}_seed_{seed}"
+        print(f"note: {name} passes ended on {', '.join(str(each) for each in floors)}, live codes shifted by"
+              f" {shift[0]:+.3f} and {shift[1]:+.3f} LSB in CHOP 0 and 1")
+        print(f"{name}_word = {word}", flush=True)
+    return found
+
+
+def with_offset(path, offset, name, write=parameters.write):
+    """A copy of a parameter file with the comparator's offset replaced."""
+    values = parameters.read(path)
+    values["comparator_offset"] = offset
+    target = path.with_name(f"{path.stem}_{name}.params")
+    write(target, values)
+    return target
+
+
+def nearest_word(model, bare, words):
+    """The word, among those around the stored ones, whose |V_A - V_B| at its calibration code is least."""
+    low, high = max(0, min(words) - NEAR), min(511, max(words) + NEAR)
+    gaps = {}
+    while True:
+        candidates = [word for word in range(low, high + 1) if word not in gaps]
+        found = model.cycles(bare, [dict(word=word, code=calibrate.calibration_code(word)) for word in candidates])
+        for word, cycle in zip(candidates, found):
+            gaps[word] = abs(cycle["first"] - cycle["second"])
+            print(f"note: word {word} leaves |V_A - V_B| = {gaps[word] * 1e3:.4f} mV without noise or offset")
+        nearest = min(gaps, key=gaps.get)
+
+        # widen the words tried while the least gap lies at their end
+        if nearest == low > 0:
+            low = max(0, low - NEAR)
+        elif nearest == high < 511:
+            high = min(511, high + NEAR)
+        else:
+            return nearest
+
+
+def offset_seen(model, bare, word, shift, offset):
+    """The largest offset in volts that the passes see after the shift, over the CHOP and ORDER states.
+
+    In held-minus-live terms the comparator adds its offset in CHOP 0 and takes it away in CHOP 1. Two cycles
+    without noise at the stored word give the held level's step (HLD less FOL of the held form) and the live
+    step of the shift (FOL of the shifted live code less FOL of the unshifted one, in the live form).
+    """
+    entries = []
+    for chop in calibrate.CHOPS:
+        code, live = calibrate.trial_codes(word, shift[chop])
+        for order in (0, 1):
+            entries += [dict(word=word, code=code, live=live, chop=chop, order=order),
+                        dict(word=word, code=code, live=code, chop=chop, order=order)]
+    found = model.cycles(bare, entries)
+    seen = []
+    for index in range(0, len(found), 2):
+        shifted, plain = found[index], found[index + 1]
+        sign = -1 if entries[index]["chop"] else 1
+        seen.append(sign * offset + (shifted["held"] - shifted["first"]) - (shifted["second"] - plain["second"]))
+    return max(seen, key=abs)
+
+
+def judge_search(model, path, write=parameters.write, seeds=SEEDS):
+    """The search with the comparator's offset at its measured figure and 3 sigma either side, for each seed."""
+    measured = parameters.read(path)["comparator_offset"]
+    bare = with_offset(path.with_name(path.stem + "_silent.params"), 0.0, "bare", write)
+    found = {}
+    for name, delta in OFFSET_CASES:
+        case = path if delta == 0.0 else with_offset(path, measured + delta, name, write)
+        print(f"note: searching with the comparator's offset at {(measured + delta) * 1e3:+.3f} mV ({name})", flush=True)
+        found[name] = search_seeds(model, case, seeds, None if delta == 0.0 else f"offset_{name}")
+
+    stored = [word for results in found.values() for word, _, _ in results.values()]
+    nearest = nearest_word(model, bare, stored)
+    print(f"nearest_word = {nearest}")
+    errors, shares, seen = [], [], []
+    for name, delta in OFFSET_CASES:
+        hits = 0
+        for seed, (word, _, shift) in found[name].items():
+            errors.append(abs(word - nearest))
+            hits += word == nearest
+            seen.append(abs(offset_seen(model, bare, word, shift, measured + delta)))
+            print(f"offset_{name}_seed_{seed}_step_error = {word - nearest}")
+            print(f"offset_{name}_seed_{seed}_seen_mv = {seen[-1] * 1e3:.4f}", flush=True)
+        shares.append(hits / len(seeds))
+        print(f"offset_{name}_nearest_share = {shares[-1]:.4f}")
+    figures = {"search_step_error": max(errors), "search_nearest_share": min(shares),
+               "offset_seen_mv": max(seen) * 1e3}
+    return {seed: results[0] for seed, results in found["nominal"].items()}, figures
 
 
 def static(environment, model, files, word, keep):
@@ -103,8 +192,8 @@ def worst_by_word(figures, words):
 def run(environment, measure, write, model, workers=WORKERS, seeds=SEEDS):
     files = measure_points(environment, measure, write, workers)
 
-    # trim at 27 C and 3.3 V as a tester would, once for each noise seed
-    words = search_seeds(model, files[TRIM_POINT], seeds)
+    # trim at 27 C and 3.3 V as a tester would, once for each noise seed and comparator offset
+    words, search_figures = judge_search(model, files[TRIM_POINT], write, seeds)
     distinct = sorted(set(words.values()))
     first = words[seeds[0]]
     print(f"note: {len(seeds)} seeds found the words {', '.join(str(word) for word in distinct)}")
@@ -133,6 +222,7 @@ def run(environment, measure, write, model, workers=WORKERS, seeds=SEEDS):
     worst["sndr_silent_db"] = silent_sndr[poorest]
     finders = ", ".join(str(seed) for seed in seeds if words[seed] == poorest)
     print(f"note: sndr_db is worst at word {poorest}, found by seed {finders}")
+    worst.update(search_figures)
     return words, worst
 
 
@@ -146,7 +236,7 @@ def main():
         raise SystemExit(f"error: {error}") from None
     print(f"word = {words[SEEDS[0]]}")
     for name, value in figures.items():
-        print(f"{name} = {value:.{3 if name.endswith('_db') else 4}f}")
+        print(f"{name} = {value:.{0 if name == 'search_step_error' else 3 if name.endswith('_db') else 4}f}")
     print(f"cpu_s = {modelsim.cpu_seconds() - start:.1f}")
     return 0
 

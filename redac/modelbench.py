@@ -75,15 +75,21 @@ class ModelTester:
                 return
         raise RuntimeError(f"READY stayed low for {READY_FRAMES} frames after TRIM changed to {word}")
 
-    async def cycle(self, code, chop, order):
-        """One calibration cycle; returns DECISION and FOL at the end of the frames that drove each form."""
+    async def cycle(self, code, chop, order, live=None):
+        """One calibration cycle; returns DECISION, FOL at the end of the frames that drove each form, and HLD.
+
+        The logic loads CODE at every frame edge, so the frame that samples CALIBRATE converts the held
+        form of the code present then, and the next frame converts the live form of the code present at
+        its own start. The live code therefore goes on CODE from the second frame on.
+        """
+        live = code if live is None else live
         await self.frame(code, 1, chop, order)
-        first, = await self.frame(code, 0, chop, order, reads=[(READ_FOL, "fol")])
-        second, = await self.frame(code, 0, chop, order, reads=[(READ_FOL, "fol")])
-        done, decision = await self.frame(code, 0, chop, order, reads=[(READ_DONE, "done"), (READ_DONE, "decision")])
+        first, = await self.frame(live, 0, chop, order, reads=[(READ_FOL, "fol")])
+        second, held = await self.frame(live, 0, chop, order, reads=[(READ_FOL, "fol"), (READ_FOL, "hld")])
+        done, decision = await self.frame(live, 0, chop, order, reads=[(READ_DONE, "done"), (READ_DONE, "decision")])
         if not done:
             raise RuntimeError(f"DONE stayed low after a calibration cycle of code {code}")
-        return decision, first, second
+        return decision, first, second, held
 
     async def transfer(self, codes, name):
         """The signal read at the same point of the frame for each code, one code a frame.
@@ -119,8 +125,8 @@ class BlockingTester:
     def set_trim(self, word):
         resume(self.tester.hold_word)(word)
 
-    def calibration(self, code, chop, order):
-        return resume(self.tester.cycle)(code, chop, order)[0]
+    def calibration(self, code, chop, order, live=None):
+        return resume(self.tester.cycle)(code, chop, order, live)[0]
 
 
 @cocotb.test()
@@ -136,12 +142,18 @@ async def run_job(dut):
 
     result = {}
     if job["kind"] == "search":
-        word, words = await bridge(calibrate.search)(BlockingTester(tester))
-        result = {"word": word, "words": words}
+        word, words, shift = await bridge(calibrate.search)(BlockingTester(tester))
+        result = {"word": word, "words": words, "shift": [shift[chop] for chop in calibrate.CHOPS]}
     elif job["kind"] == "cycle":
-        await tester.hold_word(job["word"])
-        decision, first, second = await tester.cycle(job["code"], job.get("chop", 0), job.get("order", 0))
-        result = {"decision": decision, "first": first, "second": second}
+        result = {"cycles": []}
+        word = None
+        for entry in job["cycles"]:
+            if entry["word"] != word:
+                word = entry["word"]
+                await tester.hold_word(word)
+            decision, first, second, held = await tester.cycle(entry["code"], entry.get("chop", 0),
+                                                               entry.get("order", 0), entry.get("live"))
+            result["cycles"].append({"decision": decision, "first": first, "second": second, "held": held})
     elif job["kind"] == "transfer":
         await tester.hold_word(job["word"])
         result = {"levels": await tester.transfer(job["codes"], job.get("signal", "vout"))}

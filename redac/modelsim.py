@@ -96,13 +96,31 @@ class Model:
 
     def search(self, parameters, seed=1):
         """The trim procedure on the model: the word to store and the floor words of the sixteen passes."""
-        found = self.run({"kind": "search"}, parameters, seed)
-        return found["word"], found["words"]
+        word, words, _ = self.searched(parameters, seed)
+        return word, words
 
-    def cycle(self, parameters, word, code, chop=0, order=0, seed=1):
+    def searched(self, parameters, seed=1):
+        """The word to store, the floor words and the offset in LSB that each CHOP state's live code carried."""
+        found = self.run({"kind": "search"}, parameters, seed)
+        if len(found.get("shift", ())) != 2:
+            raise ModelError(f"the search returned no offset for each CHOP state: {found!r}")
+        return found["word"], found["words"], dict(enumerate(found["shift"]))
+
+    def cycle(self, parameters, word, code, chop=0, order=0, seed=1, live=None):
         """One calibration cycle at a held word: DECISION and FOL of the first and second forms."""
-        found = self.run({"kind": "cycle", "word": word, "code": code, "chop": chop, "order": order}, parameters, seed)
+        found, = self.cycles(parameters, [dict(word=word, code=code, chop=chop, order=order, live=live)], seed)
         return found["decision"], found["first"], found["second"]
+
+    def cycles(self, parameters, entries, seed=1):
+        """Calibration cycles in one run, each given by word, code, chop, order and live code.
+
+        Each returns DECISION, FOL at the end of the frames that drove the held and the live form, and HLD.
+        """
+        entries = [dict(entry, live=entry["code"] if entry.get("live") is None else entry["live"]) for entry in entries]
+        found = self.run({"kind": "cycle", "cycles": entries}, parameters, seed)["cycles"]
+        if len(found) != len(entries):
+            raise ModelError(f"the model returned {len(found)} cycles for {len(entries)}")
+        return found
 
     def transfer(self, parameters, word, codes=None, signal="vout", seed=1):
         """VOUT (or FOL) for each code at a held word, one code a frame."""

@@ -18,27 +18,35 @@ def tau_of(word):
 
 
 class IdealTester:
-    """An ideal RC network and comparator that answer the procedure as the logic would."""
+    """An ideal RC network and comparator that answer the procedure as the logic would.
 
-    def __init__(self, tau, offset=0.0):
+    The first frame holds the code in the form that ORDER names, and the second converts the live code
+    in the other form.
+    """
+
+    def __init__(self, tau, offset=0.0, noise=0.0, seed=1):
         self.q = math.exp(-arith.PERIOD / tau)
         self.offset = offset
+        self.noise = noise
+        self.random = random.Random(seed)
         self.word = None
         self.trials = []
 
     def set_trim(self, word):
         self.word = word
 
-    def difference(self, code):
-        withheld = arith.voltage(arith.convert(code, self.word, withhold=True)[0], self.q)
-        normal = arith.voltage(arith.convert(code, self.word)[0], self.q)
-        return withheld - normal
+    def level(self, code, withhold):
+        return arith.voltage(arith.convert(code, self.word, withhold=withhold)[0], self.q)
 
-    def calibration(self, code, chop, order):
-        assert code == arith.calibration_code(self.word), "the code must come from the logic's arithmetic"
-        self.trials.append((self.word, code, chop, order))
-        held_minus_live = self.difference(code) if order == 0 else -self.difference(code)
-        return int(held_minus_live + (-self.offset if chop else self.offset) > 0)
+    def difference(self, code):
+        return self.level(code, True) - self.level(code, False)
+
+    def calibration(self, code, chop, order, live=None):
+        live = code if live is None else live
+        self.trials.append((self.word, code, chop, order, live))
+        held_minus_live = self.level(code, order == 0) - self.level(live, order == 1)
+        sensed = held_minus_live + self.random.gauss(0.0, self.noise) if self.noise else held_minus_live
+        return int(sensed + (-self.offset if chop else self.offset) > 0)
 
 
 def crossing(tester):
@@ -62,7 +70,13 @@ def test_decision_sense_refuses_a_garbled_bit(decision, order):
 
 
 class NullTester:
-    """A tester whose V_A - V_B, in word steps, crosses zero at a given null, with seeded Gaussian noise."""
+    """A tester whose V_A - V_B, in word steps, crosses zero at a given null, with seeded Gaussian noise.
+
+    A live code one above the held code lowers held minus live by LSB_STEPS, and below B both forms
+    are the same conversion.
+    """
+
+    LSB_STEPS = 3
 
     def __init__(self, null, noise=0.0, offset=0.0, seed=1):
         self.null = null
@@ -75,10 +89,12 @@ class NullTester:
     def set_trim(self, word):
         self.word = word
 
-    def calibration(self, code, chop, order):
+    def calibration(self, code, chop, order, live=None):
+        live = code if live is None else live
         self.trials += 1
-        difference = self.null - self.word + self.random.gauss(0.0, self.noise)
-        held_minus_live = difference if order == 0 else -difference
+        forms = self.null - self.word if code >= calibrate.first_code_with_top_digit(self.word) else 0.0
+        held_minus_live = (forms if order == 0 else -forms) - (live - code) * self.LSB_STEPS
+        held_minus_live += self.random.gauss(0.0, self.noise)
         return int(held_minus_live + (-self.offset if chop else self.offset) > 0)
 
 
@@ -110,8 +126,8 @@ def test_nearest_refuses_missing_or_garbled_words(words):
 
 def test_sixteen_passes_cover_each_state_four_times():
     tester = NullTester(261.3)
-    _, words = calibrate.search(tester, report=lambda line: None)
-    assert len(words) == 16 and tester.trials == 16 * calibrate.BITS
+    _, words, _ = calibrate.search(tester, report=lambda line: None)
+    assert len(words) == 16 and tester.trials == calibrate.cycles() == 246
     assert all(calibrate.PASSES.count(state) == 4 for state in calibrate.STATES)
 
 
@@ -130,43 +146,140 @@ def test_search_with_noise_lands_on_the_nearest_word():
     assert hits >= 0.75 * 6 * 8
 
 
-# Without noise every pass ends on the same floor, so the mean plus half a step rounds up to the floor
-# plus one whatever the null's fraction. The cases below half a step are listed misses.
+# Without noise every pass of one ORDER ends on the same floor, and the shift moves the two ORDER states
+# by whole steps either way here, so the mean plus half a step rounds up to the floor plus one whatever
+# the null's fraction. The cases below half a step are listed misses.
 @pytest.mark.parametrize("fraction", [
     pytest.param(fraction, marks=pytest.mark.xfail(strict=True, reason="without noise the rule stores the floor plus one"))
     if fraction < 0.5 else fraction for fraction in FRACTIONS])
 def test_search_without_noise_lands_on_the_nearest_word(fraction):
     null = 261 + fraction
-    found, words = calibrate.search(NullTester(null), report=lambda line: None)
+    found, words, _ = calibrate.search(NullTester(null), report=lambda line: None)
     print(f"null {null}: floors {set(words)}, stored {found}, nearest {nearest_of(null)}")
-    assert words == [math.floor(null)] * 16
+    assert sum(words) == 16 * math.floor(null)
     assert found == nearest_of(null)
 
 
-@pytest.mark.parametrize("word", [64.3, 261.2, 420.4])
-def test_passes_on_ideal_arithmetic_end_on_the_floor(word):
-    print(f"searching an ideal network whose exact word is {word}")
-    tester = IdealTester(tau_of(word))
-    _, words = calibrate.search(tester, report=lambda line: None)
-    assert words == [crossing(IdealTester(tau_of(word)))] * 16 == [math.floor(word)] * 16
-    assert len(tester.trials) == 144
-    assert [trial[2:] for trial in tester.trials[::9]] == list(calibrate.PASSES)
+def nearest_word(exact):
+    """The word whose calibration code leaves the least |V_A - V_B| on an ideal network of the exact word."""
+    tester = IdealTester(tau_of(exact))
+    gaps = {}
+    for word in range(math.floor(exact) - 3, math.floor(exact) + 4):
+        tester.set_trim(word)
+        gaps[word] = abs(tester.difference(arith.calibration_code(word)))
+    return min(gaps, key=gaps.get)
 
 
-@pytest.mark.parametrize("offset", [2e-3, -2e-3])
-def test_chopping_cancels_the_comparator_offset(offset):
-    print(f"searching with a comparator offset of {offset * 1e3:+.0f} mV")
-    found, words = calibrate.search(IdealTester(tau_of(261.2), offset), report=lambda line: None)
-    assert max(words) - min(words) > 4
-    assert abs(found - 261) <= 1
+def true_shift(tester, word, offset):
+    """The offset in LSB of the live step near the held code of the offset measurement."""
+    tester.set_trim(word)
+    held = arith.first_code_with_top_digit(word) - calibrate.SHIFT_SPAN
+    lsb = (tester.level(held + 31, False) - tester.level(held - 32, False)) / 63
+    return offset / lsb
+
+
+@pytest.mark.parametrize("noise", [0.0, 0.15e-3])
+@pytest.mark.parametrize("offset", [0.0, 20e-3, -20e-3])
+@pytest.mark.parametrize("exact", [64.3, 261.2, 420.4])
+def test_offset_measurement_finds_the_shift_of_each_chop_state(exact, offset, noise):
+    tester = IdealTester(tau_of(exact), offset, noise)
+    word = round(exact)
+    found = calibrate.shifts(tester, word, calibrate.SECOND_SEARCHES, report=lambda line: None)
+    expected = {chop: true_shift(tester, word, -offset if chop else offset) for chop in calibrate.CHOPS}
+    print(f"exact word {exact}, offset {offset * 1e3:+.0f} mV, noise {noise * 1e3:.2f} mV: measured"
+          f" {found[0]:+.3f} and {found[1]:+.3f} LSB, true {expected[0]:+.3f} and {expected[1]:+.3f} LSB")
+    assert all(abs(found[chop] - expected[chop]) <= 1 for chop in calibrate.CHOPS)
+    assert len(tester.trials) == 2 * (calibrate.SHIFT_BITS + (calibrate.SECOND_SEARCHES - 1) * calibrate.WINDOW_BITS)
+    assert all(code < arith.first_code_with_top_digit(word) and live < arith.first_code_with_top_digit(word)
+               for _, code, _, _, live in tester.trials)
+
+
+@pytest.mark.parametrize("decision", [2, None, -1, 0.5])
+def test_offset_measurement_refuses_a_garbled_decision(decision):
+    class Garbled(IdealTester):
+        def calibration(self, code, chop, order, live=None):
+            return decision
+
+    with pytest.raises(ValueError):
+        calibrate.shifts(Garbled(tau_of(261.2)), 261, 1, report=lambda line: None)
+
+
+@pytest.mark.parametrize("offset", [40e-3, -40e-3])
+def test_offset_beyond_the_measured_range_stops_the_search(offset):
+    with pytest.raises(ValueError):
+        calibrate.search(IdealTester(tau_of(261.2), offset), report=lambda line: None)
+
+
+@pytest.mark.parametrize("shift", [40.0, -33.0, 3, None, float("nan")])
+def test_passes_refuse_a_garbled_shift(shift):
+    with pytest.raises(ValueError):
+        calibrate.search_pass(IdealTester(tau_of(261.2)), 0, 0, shift, report=lambda line: None)
+
+
+@pytest.mark.parametrize("shift", [-20.4, -0.5, 0.0, 0.3, 19.7])
+def test_trial_codes_keep_the_live_code_on_digit_15(shift):
+    for word in (64, 261, 420):
+        code, live = calibrate.trial_codes(word, shift)
+        first = arith.first_code_with_top_digit(word)
+        assert first <= code < first + 32 - min(0, math.floor(shift)) and live >= first
+        assert live - code in (math.floor(shift), math.ceil(shift))
+    assert calibrate.trial_codes(261) == (arith.calibration_code(261), arith.calibration_code(261))
+
+
+# comparator and follower noise of about 0.4 word step at typical
+IDEAL_NOISE = 0.15e-3
+
+
+def searches_with_offset(exact, offset):
+    near = nearest_word(exact)
+    found = []
+    for seed in range(1, 9):
+        word, words, shift = calibrate.search(IdealTester(tau_of(exact), offset, IDEAL_NOISE, seed),
+                                              report=lambda line: None)
+        found.append(word)
+        print(f"exact word {exact}, offset {offset * 1e3:+.0f} mV, seed {seed}: floors {min(words)} to"
+              f" {max(words)}, shifts {shift[0]:+.3f} and {shift[1]:+.3f} LSB, stored {word}, nearest {near}")
+    return near, found
+
+
+@pytest.mark.parametrize("offset", [20e-3, -20e-3])
+@pytest.mark.parametrize("exact", [64.3, 261.2, 420.4])
+def test_search_with_an_offset_lands_within_a_step(exact, offset):
+    near, found = searches_with_offset(exact, offset)
+    assert all(abs(word - near) <= 1 for word in found)
+
+
+# At 420.4 the calibration codes leave V_A - V_B at +0.16 mV on word 420 and -0.19 mV on 421, so the null
+# lies at 420.46 and the mean of the floors plus half a step rounds to 421 for about half of the seeds,
+# without an offset too. That case is a listed miss.
+@pytest.mark.parametrize("offset", [20e-3, -20e-3])
+@pytest.mark.parametrize("exact", [64.3, 261.2, pytest.param(420.4, marks=pytest.mark.xfail(
+    strict=True, reason="the null lies half a step between 420 and 421"))])
+def test_search_with_an_offset_lands_on_the_nearest_word(exact, offset):
+    near, found = searches_with_offset(exact, offset)
+    assert sum(word == near for word in found) >= 5
+
+
+@pytest.mark.parametrize("exact", [64.3, 261.2, 420.4])
+def test_search_on_ideal_arithmetic_runs_the_measured_cycles(exact):
+    print(f"searching an ideal network whose exact word is {exact}")
+    tester = IdealTester(tau_of(exact))
+    word, words, _ = calibrate.search(tester, report=lambda line: None)
+    assert abs(word - nearest_word(exact)) <= 1
+    assert all(abs(floor - math.floor(exact)) <= 3 for floor in words)
+    assert len(tester.trials) == calibrate.cycles()
+    passes = tester.trials[-len(calibrate.PASSES) * calibrate.BITS:]
+    assert [trial[2:4] for trial in passes[::calibrate.BITS]] == list(calibrate.PASSES)
 
 
 def test_search_reports_every_trial():
     lines = []
     calibrate.search(IdealTester(tau_of(261.2)), report=lines.append)
     trials = [line for line in lines if line.startswith("trial")]
-    assert len(trials) == 144
-    assert "word 256" in trials[0] and f"code {arith.calibration_code(256):4d}" in trials[0]
+    offsets = [line for line in lines if line.startswith("offset")]
+    assert len(trials) == 180 and len(offsets) == 66
+    assert "word 256" in offsets[0] and f"held {arith.first_code_with_top_digit(256) - 32:4d}" in offsets[0]
+    assert "word 256" in trials[0]
 
 
 @pytest.fixture(scope="module")
