@@ -71,7 +71,8 @@ module redac_logic_tb;
     int stable_edges = 0;
     real last_rise = -1, last_fall = -1, strobe_rise = -1e9, hold_rise = -1e9;
 
-    int frames, converted, blank, compares, judged_compares, ties, decisions_high;
+    int frames, converted, blank, compares, judged_compares, ties, decisions_high, live_compares;
+    int held_code;
 
     task automatic fail(string what);
         failures++;
@@ -217,6 +218,12 @@ module redac_logic_tb;
                            $realtime + 1 - strobe_rise, $realtime + 1 - hold_rise));
         decision_may_change = compare && k == LAST;
 
+        // The compare frame drives the live form of the code present at its own start.
+        if (k == LAST && compare && (dut.fol - volts(drive_digits) > VOUT_TOLERANCE
+                                     || volts(drive_digits) - dut.fol > VOUT_TOLERANCE))
+            fail($sformatf("FOL is %.6f V at the end of a compare frame, the live code's digits %h give %.6f V",
+                           dut.fol, drive_digits, volts(drive_digits)));
+
         // VOUT keeps the held level until the hold tracks, and takes the new one once it opens
         if (held_known && (k == 16 || (k == LAST && compare)) && (vout - held > VOUT_TOLERANCE || held - vout > VOUT_TOLERANCE))
             fail($sformatf("VOUT is %.6f V in clock %0d, the held level is %.6f V", vout, k, held));
@@ -273,10 +280,12 @@ module redac_logic_tb;
         if (conversion_mode == FIRST && !conversion_stale && ready === 1'b1) begin
             mode = SECOND;
             conversion_withhold = order_used;
+            live_compares += code != held_code;
         end else if (calibrate && ready === 1'b1) begin
             mode = FIRST;
             order_used = order;
             conversion_withhold = !order;
+            held_code = code;
         end else
             conversion_withhold = 0;
         conversion_mode = mode;
@@ -422,6 +431,22 @@ module redac_logic_tb;
         repeat (3) next_frame();
     endtask
 
+    // a calibration cycle whose second frame carries another code, as the trim procedure's shifted live code
+    task automatic shifted_calibration(int word, int value, int live, bit chop_state, bit order_state);
+        if (trim != word)
+            settle(word);
+        code = value;
+        chop = chop_state;
+        order = order_state;
+        next_frame();
+        calibrate = 1;
+        next_frame();
+        calibrate = 0;
+        code = live;
+        next_frame();
+        repeat (3) next_frame();
+    endtask
+
     // TRIM moves in a chosen clock of a frame
     task automatic trim_change(int clock, int from, int to, bit calibrating);
         settle(from);
@@ -481,6 +506,14 @@ module redac_logic_tb;
             for (int state = 0; state < 4; state++)
                 calibration(calibration_word[i], calibration_code[i], state[0], state[1]);
 
+        $display("calibration cycles with a live code other than the held one");
+        for (int i = 0; i < calibration_word.size(); i++)
+            for (int state = 0; state < 4; state++) begin
+                int live;
+                live = calibration_code[i] + (pick(0, 1) ? pick(1, 32) : -pick(1, 32));
+                shifted_calibration(calibration_word[i], calibration_code[i], live, state[0], state[1]);
+            end
+
         $display("TRIM changed in every clock of a frame");
         for (int calibrating = 0; calibrating < 2; calibrating++)
             for (int clock = 0; clock <= LAST; clock++)
@@ -530,6 +563,7 @@ module redac_logic_tb;
         $display("judged_compares = %0d", judged_compares);
         $display("decisions_high = %0d", decisions_high);
         $display("ties = %0d", ties);
+        $display("live_code_compares = %0d", live_compares);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -125,7 +125,7 @@ def main():
     text = run_bench(folder, "redac_logic_tb", compiled,
                      [f"+parameters={PARAMETERS}", f"+reference={reference}", f"+calibration={calibration}"])
     names = ["frames", "converted_frames", "blank_frames", "compares", "judged_compares", "decisions_high",
-             "ties", "failures"]
+             "ties", "live_code_compares", "failures"]
     try:
         found = figures(text, names)
     except ValueError as error:
@@ -138,6 +138,9 @@ def main():
         failures += reset["reset_value_errors"]
     if found["judged_compares"] == 0 or found["decisions_high"] in (0, found["judged_compares"]):
         print("FAIL: the calibration cycles gave no decision of one sign")
+        failures += 1
+    if found["live_code_compares"] == 0:
+        print("FAIL: no calibration cycle carried a live code other than the held one")
         failures += 1
 
     for name in names[:-1]:

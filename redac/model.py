@@ -1,6 +1,7 @@
 """Model bench: linearity of the real-number model over temperature and supply"""
 
 import concurrent.futures
+import math
 import sys
 
 from redac import calibrate, linearity, modelsim, parameters, top
@@ -97,6 +98,8 @@ def nearest_word(model, bare, words):
         found = model.cycles(bare, [dict(word=word, code=calibrate.calibration_code(word)) for word in candidates])
         for word, cycle in zip(candidates, found):
             gaps[word] = abs(cycle["first"] - cycle["second"])
+            if not math.isfinite(gaps[word]):
+                raise ValueError(f"the model gave no V_A - V_B at word {word}: {cycle!r}")
             print(f"note: word {word} leaves |V_A - V_B| = {gaps[word] * 1e3:.4f} mV without noise or offset")
         nearest = min(gaps, key=gaps.get)
 
@@ -128,6 +131,8 @@ def offset_seen(model, bare, word, shift, offset):
         shifted, plain = found[index], found[index + 1]
         sign = -1 if entries[index]["chop"] else 1
         seen.append(sign * offset + (shifted["held"] - shifted["first"]) - (shifted["second"] - plain["second"]))
+        if not math.isfinite(seen[-1]):
+            raise ValueError(f"the model gave no levels for the offset seen at word {word}: {shifted!r}, {plain!r}")
     return max(seen, key=abs)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from redac import arith, calibrate, linearity, modelsim, parameters, trim
+from redac import arith, calibrate, linearity, model as model_bench, modelsim, parameters, trim
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "model" / "ideal.params"
@@ -322,6 +322,70 @@ def test_search_on_the_model_moves_one_step_with_tau(model, tmp_path, word):
         assert dnl <= 0.9
     assert found[word - 0.25] == found[word + 0.25] == word
     assert found[word + 0.75] == word + 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_model_cycle_holds_the_code_and_converts_the_live_code(model, tmp_path, order):
+    print(f"converting a held code and a live code 10 above it on the ideal model, order {order}")
+    word = 261
+    code = arith.first_code_with_top_digit(word) - 40
+    found = model.cycles(parameters_at(tmp_path, word, 0.0), [dict(word=word, code=code, live=code + 10, order=order),
+                                                               dict(word=word, code=code + 10, order=order)])
+    shifted, plain = found
+    print(f"held {shifted['first']:.6f} V, live {shifted['second']:.6f} V, live code alone {plain['first']:.6f} V")
+    assert shifted["second"] - shifted["first"] == pytest.approx(10 * arith.LSB, abs=0.1 * arith.LSB)
+    assert shifted["second"] == pytest.approx(plain["first"], abs=0.02 * arith.LSB)
+    assert shifted["held"] == pytest.approx(shifted["first"], abs=0.02 * arith.LSB)
+
+
+class FakeModel:
+    """Levels of an ideal converter, V = code LSB, with V_A - V_B of 0.36 mV a word step about a null."""
+
+    def __init__(self, null=261.3, pedestal=0.2e-3, garble=False):
+        self.null, self.pedestal, self.garble = null, pedestal, garble
+        self.entries = []
+
+    def cycles(self, parameters, entries, seed=1):
+        self.entries += entries
+        found = []
+        for entry in entries:
+            live = entry["code"] if entry.get("live") is None else entry["live"]
+            gap = 0.36e-3 * (self.null - entry["word"])
+            held, other = (gap, 0.0) if entry.get("order", 0) == 0 else (0.0, gap)
+            first = entry["code"] * arith.LSB + held
+            found.append({"decision": 0, "first": float("nan") if self.garble else first,
+                          "second": live * arith.LSB + other, "held": first + self.pedestal})
+        return found
+
+
+@pytest.mark.parametrize("words", [[270, 271], [271, 270], [255, 258]])
+def test_nearest_word_widens_until_the_least_gap_is_inside(words):
+    fake = FakeModel()
+    assert model_bench.nearest_word(fake, Path("bare.params"), words) == 261
+    assert all(entry["code"] == calibrate.calibration_code(entry["word"]) for entry in fake.entries)
+
+
+def test_nearest_word_refuses_missing_levels():
+    with pytest.raises(ValueError):
+        model_bench.nearest_word(FakeModel(garble=True), Path("bare.params"), [261])
+
+
+@pytest.mark.parametrize("offset, shift, expected", [
+    (16e-3, {0: 16.6, 1: -16.2}, 16.2e-3 - 17 * arith.LSB),
+    (-16e-3, {0: -16.2, 1: 16.6}, 16.2e-3 - 17 * arith.LSB),
+    (0.0, {0: 0.2, 1: 0.2}, 0.2e-3),
+    (0.0, {0: 3.0, 1: 3.0}, 0.2e-3 - 3 * arith.LSB),
+    (0.0, {0: -0.4, 1: 3.0}, 0.2e-3 - 3 * arith.LSB),
+])
+def test_offset_seen_takes_the_shift_of_each_chop_state(offset, shift, expected):
+    seen = model_bench.offset_seen(FakeModel(), Path("bare.params"), 261, shift, offset)
+    print(f"offset {offset * 1e3:+.1f} mV, shifts {shift}: seen {seen * 1e3:+.4f} mV")
+    assert seen == pytest.approx(expected, abs=1e-9)
+
+
+def test_offset_seen_refuses_missing_levels():
+    with pytest.raises(ValueError):
+        model_bench.offset_seen(FakeModel(garble=True), Path("bare.params"), 261, {0: 1.0, 1: -1.0}, 1e-3)
 
 
 def test_garbled_parameters_stop_the_model(model):
