@@ -10,6 +10,12 @@ The rule is unbiased, but the mean of sixteen floors still spreads by about a fi
 
 The fake tester of the procedure's tests moves the null across one step (word 261 plus 0.1 to 0.9) with 0.4 step rms of Gaussian noise on V_A - V_B and 8 seeds. Every stored word lies within one step of the nearest, and every seed lands on it while the null lies more than 0.2 step from the half.
 
+## Offset removed before the search
+
+Averaging the CHOP states cancels the comparator's offset only where V_A - V_B is straight in the word, and the drawn comparator's offset (sigma 5.3 mV) puts each state's null tens of steps away. The procedure therefore measures each CHOP state's offset in LSB with the macro, below B where both forms of a code are one conversion, and shifts the live code of every trial by it (246 calibration cycles against 144). The passes then see at most about half an LSB, and the ORDER states cancel that within the straight part. The model bench judges the search with the comparator's offset at its measured figure and 16 mV (3 sigma) either side. At typical every one of the 24 searches stored 270 or 271, and the nearest word was 271 (|V_A - V_B| of 0.138 mV against 0.187 mV at 270 on the model without noise), stored by 5, 5 and 6 of the 8 seeds (model bench, signoff sim outside CI).
+
 ## Still open
 
-Without noise the sixteen floors are equal, and the rule stores the floor plus one whatever the null's fraction. It is right only for a fraction of at least one half. These cases stay in the tests as listed misses. The model always searches with noise at the comparator's inputs (the follower's 0.36 mV rms on both inputs at typical, about 1.4 word steps), so the rule works there, but a rule that is also right without noise needs more than the signs of one calibration code. One way is a last comparison at the stored floor with a calibration code whose two forms differ by half a step in the logic's arithmetic, so that its sign tells on which side of the half the null lies.
+Without noise the sixteen floors of one ORDER state are equal, and the rule stores the floor plus one whatever the null's fraction. It is right only for a fraction of at least one half. These cases stay in the tests as listed misses. The model always searches with noise at the comparator's inputs (the follower's 0.17 mV rms on each input at typical, about 0.7 word steps on their difference), so the rule works there, but a rule that is also right without noise needs more than the signs of one calibration code. One way is a last comparison at the stored floor with a calibration code whose two forms differ by half a step in the logic's arithmetic, so that its sign tells on which side of the half the null lies.
+
+A null near the half can land on either side for any noise. On the ideal recursion at an exact word of 420.4 the calibration codes leave V_A - V_B at +0.16 mV on word 420 and -0.19 mV on 421, so the null lies at 420.46, and with 0.15 mV rms of noise only 2 to 4 of 8 seeds store 420, with an offset of plus or minus 20 mV and without one. That case stays in the tests as a listed miss, while every stored word lies within one step.
