@@ -24,6 +24,8 @@ SECOND_SEARCHES = 8
 SHORT_ROUNDS = 1
 WINDOW_BITS = 3
 
+# Passes repeat the same trial words, and each code takes 32 conversions in both forms.
+calibration_code = functools.lru_cache(maxsize=None)(arith.calibration_code)
 first_code_with_top_digit = functools.lru_cache(maxsize=None)(arith.first_code_with_top_digit)
 
 
@@ -38,7 +40,6 @@ def live_step(word, code, shift, withhold=False):
     return (codes - residue(code + shift, word, withhold) + residue(code, word, withhold)) / arith.ONE
 
 
-# Passes repeat the same trial words, and each code takes 32 conversions in both forms.
 @functools.lru_cache(maxsize=None)
 def trial_codes(word, offset=0.0):
     """The held code and the live code of a trial whose live code carries an offset given in LSB.
@@ -59,10 +60,6 @@ def trial_codes(word, offset=0.0):
         if best is None or cost < best[0]:
             best = (cost, code, code + shift)
     return best[1:]
-
-
-def calibration_code(word):
-    return trial_codes(word)[0]
 
 
 def too_small(decision, order):

@@ -143,7 +143,8 @@ def judge_search(model, path, write=parameters.write, seeds=SEEDS):
     found = {}
     for name, delta in OFFSET_CASES:
         case = path if delta == 0.0 else with_offset(path, measured + delta, name, write)
-        print(f"note: searching with the comparator's offset at {(measured + delta) * 1e3:+.3f} mV ({name})", flush=True)
+        print(f"note: searching with the comparator's offset at {(measured + delta) * 1e3:+.3f} mV ({name})",
+              flush=True)
         found[name] = search_seeds(model, case, seeds, None if delta == 0.0 else f"offset_{name}")
 
     stored = [word for results in found.values() for word, _, _ in results.values()]
