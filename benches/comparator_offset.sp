@@ -58,7 +58,9 @@ while index < 3
   let lowest = -0.02
   let highest = 0.02
   let step = 0
-  while step < 14
+  * Stop at 20 uV. A trial a few uV from the trip left one mismatch sample's latch regenerating
+  * at the 1 ns step limit, and ngspice gave up on its time step.
+  while step < 11
     let middle = (lowest + highest) / 2
     let lev = levels[index]
     alterparam level = $&lev
