@@ -65,38 +65,6 @@ SWITCHES = ["xdrv.xswh", "xdrv.xswl", "xrc.xse", "xrc.xsd", "xrc.xsr"]
 ACROSS = {"xrc.xse"}
 ACROSS_GAP = 0.9
 
-# The comparator is mirrored about an axis. Its shared devices stand at the left end, each
-# device of the first half (outer to inner) has its partner in the mirrored second half, and the
-# input pair is a cross-coupled quad with a dummy at each end of both rows. A tie stands between
-# the input switches and the SR latch, whose swing coupled 0.26 fF into HLD and FOL beside them.
-COMPARATOR_SHARED_P = ["xchbp", "xenbp", "xgsp1", "xgsp2", "xgcp1", "xgcp2", "xstbp", "xo1p", "xo2p", "xmb", "xmen", "xlt"]
-COMPARATOR_HALF_P = ["xmt1", "xmt2", "xs1p1", "xs1p2", "xb1p", "xl3", "xl1"]
-COMPARATOR_SHARED_N = ["xchbn", "xenbn", "xgsn1", "xgsn2", "xgcn1", "xgcn2", "xpda", "xpdb", "xstbn", "xo1n", "xo2n", "xmoff"]
-COMPARATOR_HALF_N = ["xsw1", "xsw3", "TAP", "xs1n1", "xs1n2", "xb1n", "xr1", "xr3", "xl5"]
-PARTNER = {"xmt1": "xmt4", "xmt2": "xmt3", "xs1p1": "xs2p1", "xs1p2": "xs2p2", "xb1p": "xb2p", "xl3": "xl4",
-           "xl1": "xl2", "xsw1": "xsw2", "xsw3": "xsw4", "xs1n1": "xs2n1", "xs1n2": "xs2n2", "xb1n": "xb2n",
-           "xr1": "xr2", "xr3": "xr4", "xl5": "xl6", "xm1a": "xm2a", "xm2b": "xm1b", "xcla": "xclb"}
-PAIR_TOP = ["DUMMY", "xm1a"]
-PAIR_BOTTOM = ["DUMMY", "xm2b"]
-
-# The comparator's nets that leave its band run down trunks on its axis, in this order.
-CENTRAL = ["xcmp_pb", "xcmp_xa", "xcmp_tail", "xcmp_xb", "xcmp_pa"]
-CENTRAL_PITCH = 1.0
-
-# Tracks of the comparator's channels: the two nets of a pair share one height, mirrored.
-# The latch outputs lie between the two supply tracks, so that each has one quiet neighbour of the same length.
-COMPARATOR_ORDER = [("xcmp_s1x", "xcmp_s2x"), "xcmp_q", "xcmp_qb", ("xcmp_opb", "xcmp_onb"), "xcmp_ltail", "xcmp_strb",
-                    ("xcmp_l1", "xcmp_l2"), ("xcmp_pb", "xcmp_pa"), "avdd", ("xcmp_op", "xcmp_on"), "vss",
-                    "xcmp_xa", "xcmp_xb", ("hld", "fol"), "xcmp_tail",
-                    "xcmp_straight", "xcmp_crossed", "xcmp_straight_p", "xcmp_crossed_p"]
-PAIR_ORDER = ["xcmp_pb", "xcmp_xa", "xcmp_tail", "xcmp_xb", "xcmp_pa"]
-
-# The latch outputs each reach both halves, so their two tracks change places at the axis.
-TWISTED = ("xcmp_op", "xcmp_on")
-TWIST_REACH = 3.0
-TWIST_BALANCE = 0.55
-
-
 def um(value):
     return int(round(value * 1000))
 
@@ -431,38 +399,17 @@ class Group:
         return terminals
 
 
-class Spacer:
-    """The column that the comparator's own trunks run down, kept free in each of its rows."""
-
-    def __init__(self, width):
-        self.left, self.right, self.height, self.pmos = 0.0, width, 0.0, False
-
-    def draw(self, frame, x):
-        return []
-
-
 # Rows and channels
 
 class Row:
     def __init__(self, items, well=None):
         self.items, self.well = items, well
-        self.anchor = next((index for index, item in enumerate(items) if isinstance(item, Spacer)), None)
         self.places, x = [], 0.0
         for item in items:
             self.places.append(x - item.left)
             x += item.right - item.left + ITEM_GAP
         self.width = x - ITEM_GAP
         self.height = max(item.height for item in items)
-
-    def start(self, right, axis):
-        """Left edge: flush with the spine side, or with the spacer centred on the comparator's axis."""
-        if self.anchor is None:
-            return right - self.width
-        return axis - self.places[self.anchor] - self.items[self.anchor].right / 2
-
-    def reach(self):
-        """Width from the comparator's axis to the row's right end."""
-        return self.width - self.places[self.anchor] - self.items[self.anchor].right / 2
 
     def draw(self, canvas, x0, base, faces_down):
         frame = Frame(canvas, base, faces_down)
@@ -516,80 +463,336 @@ def stub(canvas, terminal, track_y):
     canvas.square(VIA[3], x, track_y, VIA_SIZE)
 
 
-def twist(canvas, terminals, nets, upper, lower, axis):
-    """Two cross-coupled nets on two tracks that change places at the axis, so that each half sees both alike.
-
-    The first net runs on the upper track left of the axis and on the lower one right of it; the
-    second the other way. The first steps down on Metal4 at the left edge of the column, and the
-    second crosses over it on Metal5 and steps up at the right edge.
-    """
-    first, second = nets
-    left_step, right_step = axis - TWIST_REACH, axis + TWIST_REACH
-    bridge_start = left_step - 0.7
-    segments = {first: [(upper, -1), (lower, 1)], second: [(lower, -1), (upper, 1)]}
-    for net, parts in segments.items():
-        for level, side in parts:
-            own = [terminal for terminal in terminals if terminal.net == net and (terminal.x - axis) * side > 0]
-            for terminal in own:
-                stub(canvas, terminal, level)
-            xs = [terminal.x for terminal in own]
-            if side < 0:
-                end = left_step if net == first else bridge_start
-                # Lengthen the second net's lower run at its far end, so that both nets keep the same
-                # capacitance to VSS. The share was found on the extracted core, between 0.5 and 0.6.
-                reach = 0.0 if net == first else TWIST_BALANCE * (right_step - bridge_start)
-                canvas.box(METAL[3], min(xs + [end]) - 0.2 - reach, level - WIRE / 2, end + 0.2, level + WIRE / 2)
-            else:
-                start = left_step if net == first else right_step
-                canvas.box(METAL[3], start - 0.2, level - WIRE / 2, max(xs + [start]) + 0.2, level + WIRE / 2)
-
-    # step the first net down at the left edge of the column
-    canvas.square(VIA[3], left_step, upper, VIA_SIZE)
-    canvas.box(METAL[4], left_step - WIRE / 2, lower - 0.15, left_step + WIRE / 2, upper + 0.15)
-    canvas.square(VIA[3], left_step, lower, VIA_SIZE)
-
-    # bridge the second net over it on Metal5 and step it up at the right edge
-    canvas.square(VIA[3], bridge_start, lower, VIA_SIZE)
-    for x in (bridge_start, right_step):
-        canvas.rect(METAL[4], x, lower, *UPPER_PAD)
-        canvas.square(VIA[4], x, lower, VIA_SIZE)
-    canvas.box(METAL[5], bridge_start - 0.2, lower - WIRE / 2, right_step + 0.2, lower + WIRE / 2)
-    canvas.box(METAL[4], right_step - WIRE / 2, lower - 0.15, right_step + WIRE / 2, upper + 0.15)
-    canvas.square(VIA[3], right_step, upper, VIA_SIZE)
-
-
-def channel(canvas, terminals, top, order=(), axis=None):
-    """One Metal3 track for each net of the channel, from its first stub to its last.
-
-    The order lists nets, or pairs of nets that share one track height, left and right of the
-    comparator's axis. Nets that it does not list come first, nearest the upper row.
-    """
+def channel(canvas, terminals, top):
+    """One Metal3 track for each net of the channel, from its first stub to its last."""
     def place(net):
         own = [terminal for terminal in terminals if terminal.net == net]
         return sum(not terminal.down for terminal in own) / len(own), min(terminal.x for terminal in own)
 
     # order the tracks so that nets of the upper row lie nearest it, and those of the lower row nearest that
     present = {terminal.net for terminal in terminals}
-    listed = [tuple(net for net in (entry if isinstance(entry, tuple) else (entry,)) if net in present) for entry in order]
-    listed = [entry for entry in listed if entry]
-    named = {net for entry in listed for net in entry}
-    levels = [(net,) for net in sorted(present - named, key=place)] + listed
     tracks, y = {}, top + TRACK_PITCH
-    for entry in levels:
-        quiet = QUIET_GAP if set(entry) & QUIET else 0.0
+    for net in sorted(present, key=place):
+        quiet = QUIET_GAP if net in QUIET else 0.0
         y -= TRACK_PITCH + quiet
-        if entry == TWISTED:
-            twist(canvas, terminals, entry, y, y - TRACK_PITCH, axis)
-            y -= TRACK_PITCH
-            continue
-        for net in entry:
-            xs = [terminal.x for terminal in terminals if terminal.net == net]
-            tracks[net] = [y, min(xs), max(xs)]
-            for terminal in terminals:
-                if terminal.net == net:
-                    stub(canvas, terminal, y)
+        xs = [terminal.x for terminal in terminals if terminal.net == net]
+        tracks[net] = [y, min(xs), max(xs)]
+        for terminal in terminals:
+            if terminal.net == net:
+                stub(canvas, terminal, y)
         y -= quiet
     return tracks
+
+
+# Comparator
+
+# The comparator is drawn in its own coordinates, with the input pair's axis at x = 0 and its top
+# at y = 0. Four bands stand one below the other: the latch, the input pair, the inputs with the
+# bias, and the loads. Only the middle two carry xa and xb, and the latch band alone carries the
+# nets that switch at a decision, so no wire of a decision crosses xa, xb, HLD or FOL.
+AXIS_GAP = 3.5
+PB_TRUNK = 2.4       # pb at -x, pa at +x
+XA_TRUNK = 1.2       # xa at -x, xb at +x; the tail runs down the axis
+CROSS_NEAR = 0.8
+CROSS_FAR = 1.6
+CROSS_OVERLAP = 0.4  # each lower track reaches under the other net's step
+SHIELD_REACH = 2.2
+COMPARATOR_GAP = 4.0
+RING_MARGIN = 2.5
+RING_WIDTH = 0.6
+LOWER_REACH = 3.0    # from the last track to the lower row of a comparator band
+
+# Latch band, one half from its outer end to the axis; the other half is its mirror image. The
+# strobe inverter and the latch tail are drawn as two parallel halves of the schematic's device,
+# one in each half, so that strb and ltail are mirror images too.
+LATCH_UPPER = ["ntap", "xs1p2", "xs1p1", "xb1p", "ntap", "xstbp", "xlt", "xl1", "xl3"]
+LATCH_LOWER = ["ptap", "xs1n2", "xs1n1", "xb1n", "ptap", "xstbn", "xr3", "xr1", "xl5"]
+HALVED = {"xstbp", "xstbn", "xlt", "xmen"}
+
+# Tracks of the latch band from the top, by the names of the left half. The two blank heights
+# on either side of a crossed pair carry its crossing and its shields. The crossing of op and on
+# lies between the two supply tracks, so that both outputs see the same neighbours there; beside
+# the SR latch's crossing, op took 0.13 fF more from qb than on did from q.
+LATCH_TRACKS = ["strobe", "strb", "ltail", "l1", "avdd", None, None, "op", "on", None, None, "vss",
+                "opb", None, None, "q", "qb", None, None, "s1x", "pb"]
+LATCH_SHARED = {"avdd", "vss", "strobe", "strb", "ltail"}
+LATCH_CROSSED = {("op", "on"): SHIELD_REACH, ("q", "qb"): None}
+
+# The output buffer serves q alone and stands beyond the left half, on the heights of the
+# crossing of q and qb, which carry nothing out there.
+BUFFER_UPPER = ["ntap", "xo1p", "xo2p"]
+BUFFER_LOWER = ["ptap", "xo1n", "xo2n"]
+BUFFER_TRACKS = {"ob": 13, "out": 18}
+
+# Input pair band: the quad and its dummies, cross-coupled about the axis.
+PAIR_UPPER = (["tap", "xmd1", "xm1a"], ["xm2a", "xmd2", "tap"])
+PAIR_LOWER = (["tap", "xmd3", "xm2b"], ["xm1b", "xmd4", "tap"])
+PAIR_TRACKS = ["pb", "xa", "tail", "xb", "pa"]
+
+# Input band: swap gates, input switches, their pull-downs and the bias.
+INPUT_UPPER = (["ntap", "xchbp", "xenbp", "xgsp1", "xgsp2", "ntap", "xmb", "xmt1", "xmt2", "xmen"],
+               ["xmen", "xmt3", "xmt4", "ntap", "xgcp2", "xgcp1", "ntap"])
+INPUT_LOWER = (["ptap", "xchbn", "xenbn", "xgsn1", "xgsn2", "ptap", "xmoff", "xpda", "xsw4", "xsw1"],
+               ["xsw2", "xsw3", "xpdb", "ptap", "xgcn2", "xgcn1", "ptap"])
+INPUT_MIRRORED = {"xmen", "xmt3", "xmt4", "xsw2", "xsw3", "xpdb"}
+INPUT_TRACKS = ["avdd", "ibias", "tm", "tail", "straight_p", "crossed_p", "chop", "chopb", "cmp_en", "enb",
+                "straight", "crossed", "xa", "xb", "hld", "fol", "vss"]
+
+# Load band: the capacitors above the channel, the two lying resistors below it, substrate ties
+# along both.
+LOAD_TRACKS = ["vss", "pb", "pa"]
+LOAD_OFFSET = 2.5    # the second resistor's ends stand this far right of the first's
+TIE_PITCH = 4.0      # from one strip of ties to the next, with a resistor between them
+TIE_REACH = 6.0      # from the left end of a strip of ties to its wire, clear of the resistors' ends
+
+
+def full(net):
+    """The flattened name of a comparator net: its ports take the core's names."""
+    ports = {"inp": "hld", "inn": "fol", "avdd": "avdd", "vss": "vss", "chop": "chop", "strobe": "strobe",
+             "cmp_en": "cmp_en", "ibias": "ibias", "out": "out", "hld": "hld", "fol": "fol"}
+    return ports.get(net, f"xcmp_{net}")
+
+
+class Strip:
+    """A substrate tie of any size from the kit's ptap1, tied at one point near its left end."""
+
+    def __init__(self, kit, width, height):
+        self.cell = kit.cell("ptap1", w=f"{width:.2f}u", l=f"{height:.2f}u")
+        self.width, self.size = width, height
+        self.left, self.right, self.height = -0.03, width + 0.03, height + 0.03
+
+    def draw(self, frame, x):
+        frame.place(self.cell, x)
+        return [Terminal(x + TIE_REACH, self.size / 2, "vss")]
+
+
+def tracks_from(top, names):
+    return {net: top - index * TRACK_PITCH for index, net in enumerate(names) if net}
+
+
+def wire(canvas, terminals, tracks, reach=None):
+    """Carry each terminal to the track that the table gives its net, and draw each track over its stubs and reach."""
+    reach = reach or {}
+    spans = {}
+    for terminal in terminals:
+        if terminal.net not in tracks:
+            raise SystemExit(f"error: no track for {terminal.net} at x = {terminal.x:.2f}")
+        stub(canvas, terminal, tracks[terminal.net])
+        spans.setdefault(terminal.net, []).append(terminal.x)
+    for net, xs in reach.items():
+        spans.setdefault(net, []).extend(xs)
+    for net, xs in spans.items():
+        y = tracks[net]
+        canvas.box(METAL[3], min(xs) - 0.2, y - WIRE / 2, max(xs) + 0.2, y + WIRE / 2)
+    return spans
+
+
+def cross(canvas, heights, near, far, shield):
+    """Swap two nets across the axis, each the same way: a Metal4 step out to its own outer height, a
+    Metal3 run over the axis and a Metal4 step back.
+
+    heights are six track heights from the top: the second net's outer one, a shield, the first
+    net's, the second net's, a shield and the first net's outer one. The first net reaches the
+    crossing at -near on its upper track and leaves at +far on the lower one; the second reaches it
+    at -far on the lower track and leaves at +near on the upper one. Both lower tracks run on
+    towards the axis under the first net's step, so that each net's long step crosses the other's
+    track once. The shields, tied to the supply tracks above and below at +-shield, keep each run
+    from seeing the other net's tracks.
+    """
+    upper_outer, upper_shield, first, second, lower_shield, lower_outer = heights
+    for x, y1, y2 in ((-near, first, lower_outer), (far, lower_outer, second),
+                      (-far, second, upper_outer), (near, upper_outer, first)):
+        trunk(canvas, x, y1, y2)
+    canvas.box(METAL[3], -near - 0.2, lower_outer - WIRE / 2, far + 0.2, lower_outer + WIRE / 2)
+    canvas.box(METAL[3], -far - 0.2, upper_outer - WIRE / 2, near + 0.2, upper_outer + WIRE / 2)
+    for x, y in ((-near, first), (far, second), (-far, second), (near, first)):
+        canvas.box(METAL[3], x - 0.2, y - WIRE / 2, x + 0.2, y + WIRE / 2)
+
+    # shields, each joined to the supply track beyond the run next to it
+    if shield is None:
+        return
+    for level, supply in ((upper_shield, upper_outer + TRACK_PITCH), (lower_shield, lower_outer - TRACK_PITCH)):
+        canvas.box(METAL[3], -shield - 0.2, level - WIRE / 2, shield + 0.2, level + WIRE / 2)
+        for x in (-shield, shield):
+            trunk(canvas, x, level, supply)
+
+
+def trunk(canvas, x, y1, y2):
+    canvas.square(VIA[3], x, y1, VIA_SIZE)
+    canvas.square(VIA[3], x, y2, VIA_SIZE)
+    canvas.box(METAL[4], x - WIRE / 2, min(y1, y2) - 0.15, x + WIRE / 2, max(y1, y2) + 0.15)
+
+
+def draw_comparator(kit, devices, layout):
+    """The comparator as a cell of its own; returns it, its supply tracks for the spine and its port labels."""
+    cell = layout.create_cell("redac_comparator")
+    canvas = Canvas(layout, cell)
+
+    def mos(name, mirrored=False):
+        device = dict(devices["xcmp." + name])
+        if name in HALVED:
+            device["params"] = dict(device["params"], w=f"{number(device['params']['w']) * 0.5e6:g}u")
+        item = Mos(kit, "xcmp." + name, device)
+        return item.mirrored() if mirrored else item
+
+    def item(name, supply, well, mirrored=False, tie_net=None):
+        if name in ("ntap", "ptap"):
+            return Tap(kit, supply, name == "ntap")
+        if name == "tap":
+            return Tap(kit, tie_net, True)
+        return mos(name, mirrored)
+
+    def short(terminals):
+        for terminal in terminals:
+            terminal.net = terminal.net.removeprefix("xcmp_")
+        return terminals
+
+    def rows(names, supply, well, mirrored_names=(), tie_net=None):
+        """The left row of a band, ending AXIS_GAP short of the axis, and the right one, starting as far beyond it."""
+        left, right = names
+        return (Row([item(n, supply, well, False, tie_net) for n in left], well=well),
+                Row([item(n, supply, well, n in mirrored_names, tie_net) for n in right], well=well))
+
+    def draw_rows(pair, base, faces_down):
+        left_row, right_row = pair
+        terminals = left_row.draw(canvas, -AXIS_GAP - left_row.width, base, faces_down)
+        terminals += right_row.draw(canvas, AXIS_GAP, base, faces_down)
+        if left_row.well:
+            frame = Frame(canvas, base, faces_down)
+            frame.box(NWELL, -AXIS_GAP - WELL_MARGIN, DRAIN_Y - 0.6, AXIS_GAP + WELL_MARGIN,
+                      max(left_row.height, right_row.height) + 0.62)
+        return short(terminals)
+
+    def height(pair):
+        return max(row.height for row in pair)
+
+    # latch half, drawn once and placed twice
+    half = layout.create_cell("redac_comparator_half")
+    half_canvas = Canvas(layout, half)
+    upper = Row([item(n, "avdd", True) for n in LATCH_UPPER], well=True)
+    lower = Row([item(n, "vss", False) for n in LATCH_LOWER])
+    buffer_upper = Row([item(n, "avdd", True) for n in BUFFER_UPPER], well=True)
+    buffer_lower = Row([item(n, "vss", False) for n in BUFFER_LOWER])
+    width = max(upper.width, lower.width)
+    outer = -AXIS_GAP - width - COMPARATOR_GAP - max(buffer_upper.width, buffer_lower.width)
+    upper_base = -upper.height
+    first = upper_base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
+    latch_tracks = tracks_from(first, LATCH_TRACKS)
+    lower_base = first - (len(LATCH_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH
+    terminals = short(upper.draw(half_canvas, -AXIS_GAP - upper.width, upper_base, True))
+    terminals += short(lower.draw(half_canvas, -AXIS_GAP - lower.width, lower_base, False))
+    reach = {net: [0.0] for net in LATCH_SHARED}
+    under = -CROSS_NEAR + CROSS_OVERLAP
+    reach.update({"op": [-CROSS_NEAR], "on": [under], "q": [-CROSS_NEAR, outer], "qb": [under, outer],
+                  "pb": [-PB_TRUNK]})
+    reach["avdd"].append(outer)
+    reach["vss"].append(outer)
+    half_spans = wire(half_canvas, terminals, latch_tracks, reach)
+    canvas.place(half, db.Trans(0, False, 0, 0))
+    canvas.place(half, db.Trans(2, True, 0, 0))
+
+    # crossings of the latch outputs and of the SR latch
+    for pair, shield in LATCH_CROSSED.items():
+        index = LATCH_TRACKS.index(pair[0])
+        cross(canvas, [first - (index + step) * TRACK_PITCH for step in (-2, -1, 0, 1, 2, 3)], CROSS_NEAR, CROSS_FAR,
+              shield)
+
+    # output buffer beyond the left half
+    buffer_x = outer
+    buffer_tracks = dict(latch_tracks)
+    buffer_tracks.update({net: first - index * TRACK_PITCH for net, index in BUFFER_TRACKS.items()})
+    terminals = short(buffer_upper.draw(canvas, buffer_x, upper_base, True))
+    terminals += short(buffer_lower.draw(canvas, buffer_x, lower_base, False))
+    spans = wire(canvas, terminals, buffer_tracks)
+    labels = [("STROBE", 0.0, latch_tracks["strobe"]), ("OUT", min(spans["out"]), buffer_tracks["out"])]
+    supplies = [{"avdd": latch_tracks["avdd"], "vss": latch_tracks["vss"]}]
+    y = lower_base - lower.height - BAND_GAP
+
+    # input pair
+    upper, lower = rows(PAIR_UPPER, None, True, {"xm2a", "xmd2"}, "xcmp_tail"), rows(PAIR_LOWER, None, True, {"xm1b", "xmd4"}, "xcmp_tail")
+    pair_base = y - height(upper)
+    terminals = draw_rows(upper, pair_base, True)
+    first = pair_base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
+    pair_tracks = tracks_from(first, PAIR_TRACKS)
+    lower_base = first - (len(PAIR_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH
+    terminals += draw_rows(lower, lower_base, False)
+    wire(canvas, terminals, pair_tracks, {"pb": [-PB_TRUNK], "pa": [PB_TRUNK], "xa": [-XA_TRUNK], "xb": [XA_TRUNK],
+                                          "tail": [0.0]})
+    trunk(canvas, -PB_TRUNK, latch_tracks["pb"], pair_tracks["pb"])
+    trunk(canvas, PB_TRUNK, latch_tracks["pb"], pair_tracks["pa"])
+    y = lower_base - height(lower) - BAND_GAP
+
+    # inputs and bias
+    upper, lower = rows(INPUT_UPPER, "avdd", True, INPUT_MIRRORED), rows(INPUT_LOWER, "vss", False, INPUT_MIRRORED)
+    input_base = y - height(upper)
+    terminals = draw_rows(upper, input_base, True)
+    first = input_base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
+    input_tracks = tracks_from(first, INPUT_TRACKS)
+    lower_base = first - (len(INPUT_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH
+    terminals += draw_rows(lower, lower_base, False)
+    tails = [terminal.x for terminal in terminals if terminal.net == "tail"]
+
+    # extend the tail's track to the mirror image of its stubs, so that the tail stays symmetric
+    spans = wire(canvas, terminals, input_tracks, {"xa": [-XA_TRUNK], "xb": [XA_TRUNK],
+                                                    "tail": [0.0] + [-x for x in tails]})
+    trunk(canvas, -XA_TRUNK, pair_tracks["xa"], input_tracks["xa"])
+    trunk(canvas, XA_TRUNK, pair_tracks["xb"], input_tracks["xb"])
+    trunk(canvas, 0.0, pair_tracks["tail"], input_tracks["tail"])
+    for net, text in (("hld", "HLD"), ("fol", "FOL"), ("chop", "CHOP"), ("cmp_en", "CMP_EN"), ("ibias", "IBIAS")):
+        labels.append((text, min(spans[net]), input_tracks[net]))
+    supplies.append({"avdd": input_tracks["avdd"], "vss": input_tracks["vss"]})
+    y = lower_base - height(lower) - BAND_GAP
+
+    # loads: capacitors above the channel, resistors and their ties below
+    capacitors = (Row([Tap(kit, "vss", False), Capacitor(kit, "xcmp.xcla", devices["xcmp.xcla"]), Tap(kit, "vss", False)]),
+                  Row([Tap(kit, "vss", False), Capacitor(kit, "xcmp.xclb", devices["xcmp.xclb"]), Tap(kit, "vss", False)]))
+    cap_base = y - capacitors[0].height
+    terminals = capacitors[0].draw(canvas, -AXIS_GAP - capacitors[0].width, cap_base, True)
+    terminals += capacitors[1].draw(canvas, AXIS_GAP, cap_base, True)
+    first = cap_base - 4.0
+    load_tracks = tracks_from(first, LOAD_TRACKS)
+    lower_base = first - (len(LOAD_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH - 1.0
+    frame = Frame(canvas, lower_base, False)
+    length = None
+    for index, name in enumerate(("xcmp.xrla", "xcmp.xrlb")):
+        load = Resistor(kit, name, devices[name], lying=True, offset=(index * LOAD_OFFSET, 1.2 + index * TIE_PITCH))
+        # turn the load so that its output faces the axis and VSS takes the long way
+        load.nets.sort(key=lambda net: net != "vss")
+        length = load.right - load.left
+        x = -AXIS_GAP - 1.0 - LOAD_OFFSET - length
+        terminals += short([Terminal(t.x, frame.y(t.y), t.net) for t in load.draw(frame, x)])
+    ties = Strip(kit, length + LOAD_OFFSET, 0.6)
+    for index in range(3):
+        x = -AXIS_GAP - 1.0 - LOAD_OFFSET - length
+        for terminal in ties.draw(Frame(canvas, lower_base - index * TIE_PITCH, False), x):
+            terminal.y = lower_base - index * TIE_PITCH - terminal.y
+            terminals.append(terminal)
+    for terminal in terminals:
+        terminal.net = terminal.net.removeprefix("xcmp_")
+        terminal.down = terminal.y > first
+    wire(canvas, terminals, load_tracks, {"pb": [-PB_TRUNK], "pa": [PB_TRUNK]})
+    trunk(canvas, -PB_TRUNK, pair_tracks["pb"], load_tracks["pb"])
+    trunk(canvas, PB_TRUNK, pair_tracks["pa"], load_tracks["pa"])
+    supplies.append({"vss": load_tracks["vss"]})
+
+    # guard ring, tied to VSS by a wire of its own
+    box = cell.dbbox()
+    left, right = box.left - RING_MARGIN - RING_WIDTH, box.right + RING_MARGIN
+    bottom, top = box.bottom - RING_MARGIN - RING_WIDTH, box.top + RING_MARGIN
+    span, rise = right + RING_WIDTH - left, top + RING_WIDTH - bottom
+    # the sides stand between the top and bottom strips, so that no two contacts meet at a corner
+    sides = rise - 2 * RING_WIDTH
+    for x, y_, w, h in ((left, bottom, span, RING_WIDTH), (left, top, span, RING_WIDTH),
+                        (left, bottom + RING_WIDTH, RING_WIDTH, sides), (right, bottom + RING_WIDTH, RING_WIDTH, sides)):
+        canvas.place(kit.cell("ptap1", w=f"{w:.2f}u", l=f"{h:.2f}u"), db.Trans(0, False, um(x), um(y_)))
+    tie_x, tie_y = right + RING_WIDTH / 2, (latch_tracks["vss"] + pair_tracks["pb"]) / 2
+    canvas.rect(METAL[1], tie_x, tie_y, *PAD)
+    canvas.square(VIA[1], tie_x, tie_y, VIA_SIZE)
+    canvas.rect(METAL[2], tie_x, tie_y, *UPPER_PAD)
+    canvas.square(VIA[2], tie_x, tie_y, VIA_SIZE)
+    canvas.rect(METAL[3], tie_x, tie_y, *UPPER_PAD)
+    supplies.append({"vss": tie_y, "ring": tie_x})
+    return cell, supplies, labels, (left, right + RING_WIDTH)
 
 
 # Core
@@ -626,67 +829,37 @@ def build():
         lower = [mos(n) for n in members if devices[n]["model"] == "sg13_hv_nmos"]
         if DRIVER_BANDS[index] == ():
             lower += [mos(n) for n in SWITCHES]
-        driver.append((Row(with_taps(kit, upper, "avdd", True), well=True), Row(with_taps(kit, lower, "vss", False)), ()))
+        driver.append((Row(with_taps(kit, upper, "avdd", True), well=True), Row(with_taps(kit, lower, "vss", False))))
     chain = [Resistor(kit, n, devices[n]) for n in names if n.startswith("xrc.") and devices[n]["model"] in ("rppd", "rhigh")]
     charge = [Capacitor(kit, n, devices[n]) for n in names if kind(n, "xrc.", "cap_cmim")]
 
-    # mirror the comparator about a column for its trunks
-    column = Spacer(2 * CENTRAL_PITCH * (len(CENTRAL) // 2) + 3.0)
+    bands = driver + [(Row([Chain(kit, chain, None)]), Row(charge))]
 
-    def halves(shared, half, taps=None):
-        first = [Tap(kit, *taps) if n == "TAP" else mos("xcmp." + n) for n in half]
-        second = [Tap(kit, *taps) if n == "TAP" else mos("xcmp." + PARTNER[n]).mirrored() for n in reversed(half)]
-        if taps:
-            return with_taps(kit, [mos("xcmp." + n) for n in shared], *taps) + with_taps(kit, first, *taps) + [column] + \
-                with_taps(kit, second[::-1], *taps)[::-1]
-        return first + [column] + second
-
-    dummies = [name for name in devices if name.startswith("xcmp.xmd")]
-    tail = devices["xcmp.xm1a"]["nets"][3]
-
-    def quad(order):
-        devices_ = [mos(dummies.pop(0)) if name == "DUMMY" else mos("xcmp." + name) for name in order]
-        partners = [mos(dummies.pop(0)).mirrored() if name == "DUMMY" else mos("xcmp." + PARTNER[name]).mirrored()
-                    for name in reversed(order)]
-        return [Tap(kit, tail, True)] + devices_ + [column] + partners + [Tap(kit, tail, True)]
-
-    loads = [n for n in names if kind(n, "xcmp.", "rppd")]
-    loads = Group([Resistor(kit, loads[0], devices[loads[0]], lying=True),
-                   Resistor(kit, loads[1], devices[loads[1]], lying=True, offset=(2.5, 3.0))], 3.0)
-
-    # turn the loads so that their outputs face the axis and VSS takes the long way
-    for load in loads.members:
-        load.nets.sort(key=lambda net: net != "vss")
-    caps = [Capacitor(kit, "xcmp.xcla", devices["xcmp.xcla"]), column, Capacitor(kit, "xcmp.xclb", devices["xcmp.xclb"])]
-
-    bands = driver + [
-        (Row([Chain(kit, chain, None)]), Row(charge), ()),
-        (Row(halves(COMPARATOR_SHARED_P, COMPARATOR_HALF_P, ("avdd", True)), well=True),
-         Row(halves(COMPARATOR_SHARED_N, COMPARATOR_HALF_N, ("vss", False))), COMPARATOR_ORDER),
-        (Row(quad(PAIR_TOP), well=True), Row(quad(PAIR_BOTTOM), well=True), PAIR_ORDER),
-        (Row([loads, column]), Row(caps), ()),
-    ]
-    if dummies:
-        raise SystemExit(f"error: dummies left over: {', '.join(dummies)}")
-
-    # stack the bands from the top down, every row flush with the spine side or centred on the axis
-    right = max(row.width for band in bands for row in band[:2] if row.anchor is None)
-    axis = right - max(row.reach() for band in bands for row in band[:2] if row.anchor is not None)
+    # stack the bands from the top down, every row flush with the spine side
+    right = max(row.width for band in bands for row in band)
     y, tracks = 0.0, []
-    for upper, lower, order in bands:
+    for upper, lower in bands:
         base = y - upper.height - 1.0
-        terminals = upper.draw(canvas, upper.start(right, axis), base, True)
+        terminals = upper.draw(canvas, right - upper.width, base, True)
         first_track = base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
         nets = {terminal.net for terminal in terminals} | lower.nets(layout)
         lower_base = first_track - (len(nets) - 1) * TRACK_PITCH - QUIET_GAP * len(nets & QUIET) * 2 - LOWER_MARGIN
-        terminals += lower.draw(canvas, lower.start(right, axis), lower_base, False)
-        tracks.append(channel(canvas, terminals, first_track, order, axis))
+        terminals += lower.draw(canvas, right - lower.width, lower_base, False)
+        tracks.append(channel(canvas, terminals, first_track))
         y = lower_base - lower.height - 1.0 - BAND_GAP
 
-    # join each net's channels on a Metal4 trunk, beside the rows or on the comparator's axis
+    # the comparator below, flush with the spine side, its supplies joined to the spine
+    comparator, supplies, labels, (_, ring_right) = draw_comparator(kit, devices, layout)
+    axis, top_edge = right - ring_right, y - comparator.dbbox().top
+    canvas.place(comparator, db.Trans(0, False, um(axis), um(top_edge)))
+    for supply in supplies:
+        start = axis + supply.pop("ring", 0.0)
+        tracks.append({net: [top_edge + level, start, start] for net, level in supply.items()})
+
+    # join each net's channels on a Metal4 trunk beside the rows
     spine = right + SPINE_GAP
-    trunks = {net: axis + (index - len(CENTRAL) // 2) * CENTRAL_PITCH for index, net in enumerate(CENTRAL)}
-    shared = sorted({net for found in tracks for net in found if sum(net in other for other in tracks) > 1} - set(CENTRAL),
+    trunks = {}
+    shared = sorted({net for found in tracks for net in found if sum(net in other for other in tracks) > 1},
                     key=lambda net: (SPINE_ORDER.index(net) if net in SPINE_ORDER else -1, net))
     x = spine
     for net in shared:
@@ -713,8 +886,11 @@ def build():
         if len(levels) > 1:
             canvas.box(METAL[4], x - WIRE / 2, min(levels) - 0.2, x + WIRE / 2, max(levels) + 0.2)
 
-    # label every net on its first track
+    # label every net on its first track, and the comparator's ports where it names them
     labelled = set()
+    for text, x, level in labels:
+        canvas.label(text, axis + x, top_edge + level)
+        labelled.add(text.lower())
     for found in tracks:
         for net, (track_y, x1, _) in found.items():
             if net not in labelled:
