@@ -538,12 +538,15 @@ INPUT_MIRRORED = {"xmen", "xmt3", "xmt4", "xsw2", "xsw3", "xpdb"}
 INPUT_TRACKS = ["avdd", "ibias", "tm", "tail", "straight_p", "crossed_p", "chop", "chopb", "cmp_en", "enb",
                 "straight", "crossed", "xa", "xb", "hld", "fol", "vss"]
 
-# Load band: the capacitors above the channel, the two lying resistors below it, substrate ties
-# along both.
+# Load band: the capacitors above the channel and the two load resistors below it, each folded
+# into an odd number of lying sections, so that its output end faces the axis and its VSS end the
+# outside. A strip of substrate ties runs between every two sections.
 LOAD_TRACKS = ["vss", "pb", "pa"]
-LOAD_OFFSET = 2.5    # the second resistor's ends stand this far right of the first's
-TIE_PITCH = 4.0      # from one strip of ties to the next, with a resistor between them
-TIE_REACH = 6.0      # from the left end of a strip of ties to its wire, clear of the resistors' ends
+LOAD_SECTIONS = 5
+LOAD_GAP = 1.0       # from the pair's column to the nearest section end
+TIE_PITCH = 4.0      # from one strip of ties to the next, with a section between them
+TIE_INSET = 1.5      # from a section's end to the end of the strips, room for the joints
+TIE_REACH = 6.0      # from the left end of a strip of ties to its wire
 
 
 def full(net):
@@ -621,6 +624,44 @@ def trunk(canvas, x, y1, y2):
     canvas.square(VIA[3], x, y1, VIA_SIZE)
     canvas.square(VIA[3], x, y2, VIA_SIZE)
     canvas.box(METAL[4], x - WIRE / 2, min(y1, y2) - 0.15, x + WIRE / 2, max(y1, y2) + 0.15)
+
+
+def folded_load(kit, device, frame, side):
+    """A load resistor in LOAD_SECTIONS equal sections, stacked below the channel on one side of the axis.
+
+    The first section's inner end is the output, the sections join at alternate ends on Metal1,
+    and the last one's outer end is VSS.
+    """
+    output, ground = device["nets"][:2]
+    length = number(device["params"]["l"]) * 1e6 / LOAD_SECTIONS
+    section = dict(device, params=dict(device["params"], l=f"{length:g}u"))
+    terminals, ends = [], []
+    for index in range(LOAD_SECTIONS):
+        part = Resistor(kit, f"{device}.{index}", section, lying=True, offset=(0.0, 1.2 + index * TIE_PITCH))
+        width = part.right - part.left
+        x = -AXIS_GAP - LOAD_GAP - width if side < 0 else AXIS_GAP + LOAD_GAP
+        part.draw(frame, x)
+        inner, outer = sorted((x + pad[0] for pad in part.pads), key=lambda value: abs(value))
+        ends.append((inner, outer, part.pads[0][1], part.pads[0][2]))
+
+    # join the sections at alternate ends
+    for index in range(LOAD_SECTIONS - 1):
+        x = ends[index][1] if index % 2 == 0 else ends[index][0]
+        top, bottom, pad = ends[index][2], ends[index + 1][2], ends[index][3]
+        frame.box(METAL[1], x - pad / 2, top, x + pad / 2, bottom)
+    terminals.append(Terminal(ends[0][0], frame.y(ends[0][2]), output))
+    terminals.append(Terminal(ends[-1][1], frame.y(ends[-1][2]), ground))
+
+    # ties above, between and below the sections, each tied at one point
+    span = abs(ends[0][1] - ends[0][0]) + 0.66
+    left = min(ends[0][0], ends[0][1]) - 0.33
+    ties = Strip(kit, span - 2 * TIE_INSET, 0.6)
+    for index in range(LOAD_SECTIONS + 1):
+        base = frame.y(index * TIE_PITCH)
+        for terminal in ties.draw(Frame(frame.canvas, base, False), left + TIE_INSET):
+            terminal.y = base - terminal.y
+            terminals.append(terminal)
+    return terminals
 
 
 def draw_comparator(kit, devices, layout):
@@ -753,20 +794,8 @@ def draw_comparator(kit, devices, layout):
     load_tracks = tracks_from(first, LOAD_TRACKS)
     lower_base = first - (len(LOAD_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH - 1.0
     frame = Frame(canvas, lower_base, False)
-    length = None
-    for index, name in enumerate(("xcmp.xrla", "xcmp.xrlb")):
-        load = Resistor(kit, name, devices[name], lying=True, offset=(index * LOAD_OFFSET, 1.2 + index * TIE_PITCH))
-        # turn the load so that its output faces the axis and VSS takes the long way
-        load.nets.sort(key=lambda net: net != "vss")
-        length = load.right - load.left
-        x = -AXIS_GAP - 1.0 - LOAD_OFFSET - length
-        terminals += short([Terminal(t.x, frame.y(t.y), t.net) for t in load.draw(frame, x)])
-    ties = Strip(kit, length + LOAD_OFFSET, 0.6)
-    for index in range(3):
-        x = -AXIS_GAP - 1.0 - LOAD_OFFSET - length
-        for terminal in ties.draw(Frame(canvas, lower_base - index * TIE_PITCH, False), x):
-            terminal.y = lower_base - index * TIE_PITCH - terminal.y
-            terminals.append(terminal)
+    for side, name in ((-1, "xcmp.xrla"), (1, "xcmp.xrlb")):
+        terminals += folded_load(kit, devices[name], frame, side)
     for terminal in terminals:
         terminal.net = terminal.net.removeprefix("xcmp_")
         terminal.down = terminal.y > first
