@@ -50,13 +50,35 @@ SPINE_GAP = 2.0
 # put a 0.5 mV ripple on RCN at every clock edge.
 QUIET = {"drv", "rcn", "xrc_r16"}
 QUIET_GAP = 1.5
-SPINE_ORDER = ["drv", "avdd", "xrc_r16", "vss", "rcn"]
 
 # Rows of each band: the upper row faces down onto the channel and the lower row faces up.
 # Each register of the driver has a band of its own, all four alike, so that they keep equal delays,
 # and the gate stages sit between the registers of the high side and the end switch.
 DRIVER_BANDS = [("xckb", "xckp", "xdn"), ("xenm", "xens", "xenqb"), ("xdlm", "xdls", "xdlqb"),
                 ("xdhm", "xdhs", "xdhqb"), (), ("xcnm", "xcns", "xcnqb")]
+
+# Tracks of each band's channel from the top: the nets of the upper row nearest it, those of the
+# lower row nearest that.
+DRIVER_TRACKS = [
+    ["avdd", "ck", "xdrv_ckb", "xdrv_ckp", "d", "xdrv_dn", "vss"],
+    ["avdd", "xdrv_ckp", "xdrv_en_ma", "en", "xdrv_en_mb", "xdrv_ckb", "xdrv_en_mc", "xdrv_en_sa", "xdrv_en_sb",
+     "xdrv_en_sc", "xdrv_en_qb", "vss"],
+    ["avdd", "xdrv_ckp", "xdrv_dl_ma", "xdrv_dn", "xdrv_dl_mb", "xdrv_ckb", "xdrv_dl_mc", "xdrv_dl_sa", "xdrv_dl_sb",
+     "xdrv_dl_sc", "xdrv_dl_qb", "vss"],
+    ["avdd", "xdrv_ckp", "xdrv_dh_ma", "d", "xdrv_dh_mb", "xdrv_ckb", "xdrv_dh_mc", "xdrv_dh_sa", "xdrv_dh_sb",
+     "xdrv_dh_sc", "xdrv_dh_qb", "vss"],
+    ["avdd", "xdrv_hi_x", "xdrv_lo_x", "xdrv_end_x", "xdrv_en_qb", "xdrv_dh_qb", "xdrv_hi_b", "xdrv_dl_qb", "xdrv_lo_b",
+     "xdrv_cn_qb", "xdrv_end_b", "xdrv_hi_a", "xdrv_lo_a", "xdrv_end_a", "end", "xdrv_gate_hi", "xdrv_gate_lo",
+     "xrc_endb", "vss", "drv", "vrefh", "vrefl", "rcn", "xrc_r16", "rst"],
+    ["avdd", "xdrv_ckp", "xdrv_cn_ma", "connect", "xdrv_cn_mb", "xdrv_ckb", "xdrv_cn_mc", "xdrv_cn_sa", "xdrv_cn_sb",
+     "xdrv_cn_sc", "xdrv_cn_qb", "vss"],
+]
+RC_TRACKS = ["drv", "xrc_r16", "rcn", "vss"]
+
+# Trunks of the spine, from the rows outwards. Each joins the tracks of its net in every band.
+SPINE = ["d", "xdrv_ckb", "xdrv_ckp", "xdrv_cn_qb", "xdrv_dh_qb", "xdrv_dl_qb", "xdrv_dn", "xdrv_en_qb",
+         "drv", "avdd", "xrc_r16", "vss", "rcn"]
+
 SWITCHES = ["xdrv.xswh", "xdrv.xswl", "xrc.xse", "xrc.xsd", "xrc.xsr"]
 
 # The end switch joins its resistor side above the channel and reaches it on Metal4 across the
@@ -423,12 +445,6 @@ class Row:
             frame.box(NWELL, x0 - WELL_MARGIN, DRAIN_Y - 0.6, x0 + self.width + WELL_MARGIN, self.height + 0.62)
         return terminals
 
-    def nets(self, layout):
-        scratch = layout.create_cell("scratch")
-        found = {terminal.net for terminal in self.draw(Canvas(layout, scratch), 0.0, 0.0, True)}
-        layout.delete_cell(scratch.cell_index())
-        return found
-
 
 def with_taps(kit, items, net, well):
     """A tie before the first device and after the last, and wherever the devices since the last reach TAP_SPAN."""
@@ -463,16 +479,15 @@ def stub(canvas, terminal, track_y):
     canvas.square(VIA[3], x, track_y, VIA_SIZE)
 
 
-def channel(canvas, terminals, top):
-    """One Metal3 track for each net of the channel, from its first stub to its last."""
-    def place(net):
-        own = [terminal for terminal in terminals if terminal.net == net]
-        return sum(not terminal.down for terminal in own) / len(own), min(terminal.x for terminal in own)
-
-    # order the tracks so that nets of the upper row lie nearest it, and those of the lower row nearest that
+def channel(canvas, terminals, top, names):
+    """One Metal3 track for each net of the channel, in the order that the band's table gives, from its first stub to its last."""
     present = {terminal.net for terminal in terminals}
+    if missing := sorted(present - set(names)):
+        raise SystemExit(f"error: no track for {', '.join(missing)}")
+    if unused := sorted(set(names) - present):
+        raise SystemExit(f"error: tracks with no stub: {', '.join(unused)}")
     tracks, y = {}, top + TRACK_PITCH
-    for net in sorted(present, key=place):
+    for net in names:
         quiet = QUIET_GAP if net in QUIET else 0.0
         y -= TRACK_PITCH + quiet
         xs = [terminal.x for terminal in terminals if terminal.net == net]
@@ -858,23 +873,23 @@ def build():
         lower = [mos(n) for n in members if devices[n]["model"] == "sg13_hv_nmos"]
         if DRIVER_BANDS[index] == ():
             lower += [mos(n) for n in SWITCHES]
-        driver.append((Row(with_taps(kit, upper, "avdd", True), well=True), Row(with_taps(kit, lower, "vss", False))))
+        driver.append((Row(with_taps(kit, upper, "avdd", True), well=True), Row(with_taps(kit, lower, "vss", False)),
+                       DRIVER_TRACKS[index]))
     chain = [Resistor(kit, n, devices[n]) for n in names if n.startswith("xrc.") and devices[n]["model"] in ("rppd", "rhigh")]
     charge = [Capacitor(kit, n, devices[n]) for n in names if kind(n, "xrc.", "cap_cmim")]
 
-    bands = driver + [(Row([Chain(kit, chain, None)]), Row(charge))]
+    bands = driver + [(Row([Chain(kit, chain, None)]), Row(charge), RC_TRACKS)]
 
     # stack the bands from the top down, every row flush with the spine side
-    right = max(row.width for band in bands for row in band)
+    right = max(row.width for band in bands for row in band[:2])
     y, tracks = 0.0, []
-    for upper, lower in bands:
+    for upper, lower, names in bands:
         base = y - upper.height - 1.0
         terminals = upper.draw(canvas, right - upper.width, base, True)
         first_track = base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
-        nets = {terminal.net for terminal in terminals} | lower.nets(layout)
-        lower_base = first_track - (len(nets) - 1) * TRACK_PITCH - QUIET_GAP * len(nets & QUIET) * 2 - LOWER_MARGIN
+        lower_base = first_track - (len(names) - 1) * TRACK_PITCH - QUIET_GAP * len(set(names) & QUIET) * 2 - LOWER_MARGIN
         terminals += lower.draw(canvas, right - lower.width, lower_base, False)
-        tracks.append(channel(canvas, terminals, first_track))
+        tracks.append(channel(canvas, terminals, first_track, names))
         y = lower_base - lower.height - 1.0 - BAND_GAP
 
     # the comparator below, flush with the spine side, its supplies joined to the spine
@@ -887,19 +902,20 @@ def build():
 
     # join each net's channels on a Metal4 trunk beside the rows
     spine = right + SPINE_GAP
-    trunks = {}
-    shared = sorted({net for found in tracks for net in found if sum(net in other for other in tracks) > 1},
-                    key=lambda net: (SPINE_ORDER.index(net) if net in SPINE_ORDER else -1, net))
-    x = spine
-    for net in shared:
+    trunks, x = {}, spine
+    for net in SPINE:
+        if sum(net in found for found in tracks) < 2:
+            raise SystemExit(f"error: the trunk of {net} joins fewer than two bands")
         x += QUIET_GAP if net in QUIET else 0.0
         trunks[net] = x
         x += TRACK_PITCH + (QUIET_GAP if net in QUIET else 0.0)
+    if loose := sorted({net for found in tracks for net in found if sum(net in other for other in tracks) > 1} - set(SPINE)):
+        raise SystemExit(f"error: nets in several bands with no trunk: {', '.join(loose)}")
     drawn = {}
     for found in tracks:
         spans = {}
         for net, (track_y, x1, x2) in found.items():
-            if net in trunks and sum(net in other for other in tracks) > 1:
+            if net in trunks:
                 x1, x2 = min(x1, trunks[net]), max(x2, trunks[net])
                 canvas.square(VIA[3], trunks[net], track_y, VIA_SIZE)
             spans[net] = [min(x1, x2 - 0.6), max(x2, x1 + 0.6)]
