@@ -518,16 +518,18 @@ RING_WIDTH = 0.6
 LOWER_REACH = 3.0    # from the last track to the lower row of a comparator band
 
 # Latch band, one half from its outer end to the axis; the other half is its mirror image. The
-# strobe inverter and the latch tail are drawn as two parallel halves of the schematic's device,
-# one in each half, so that strb and ltail are mirror images too.
+# strobe inverter, the latch tail and the preamplifier's tail switch are each drawn as two
+# parallel halves of the schematic's device, one on either side, so that strb, ltail and tail are
+# mirror images too. LVS merges the halves.
 LATCH_UPPER = ["ntap", "xs1p2", "xs1p1", "xb1p", "ntap", "xstbp", "xlt", "xl1", "xl3"]
 LATCH_LOWER = ["ptap", "xs1n2", "xs1n1", "xb1n", "ptap", "xstbn", "xr3", "xr1", "xl5"]
 HALVED = {"xstbp", "xstbn", "xlt", "xmen"}
 
 # Tracks of the latch band from the top, by the names of the left half. The two blank heights
 # on either side of a crossed pair carry its crossing and its shields. The crossing of op and on
-# lies between the two supply tracks, so that both outputs see the same neighbours there; beside
-# the SR latch's crossing, op took 0.13 fF more from qb than on did from q.
+# lies between the two supply tracks, so that both outputs see the same neighbours there. The
+# latch decides on a few hundredths of a femtofarad between op and on, which no trimmed length
+# can be trusted to hold.
 LATCH_TRACKS = ["strobe", "strb", "ltail", "l1", "avdd", None, None, "op", "on", None, None, "vss",
                 "opb", None, None, "q", "qb", None, None, "s1x", "pb"]
 LATCH_SHARED = {"avdd", "vss", "strobe", "strb", "ltail"}
@@ -564,19 +566,12 @@ TIE_INSET = 1.5      # from a section's end to the end of the strips, room for t
 TIE_REACH = 6.0      # from the left end of a strip of ties to its wire
 
 
-def full(net):
-    """The flattened name of a comparator net: its ports take the core's names."""
-    ports = {"inp": "hld", "inn": "fol", "avdd": "avdd", "vss": "vss", "chop": "chop", "strobe": "strobe",
-             "cmp_en": "cmp_en", "ibias": "ibias", "out": "out", "hld": "hld", "fol": "fol"}
-    return ports.get(net, f"xcmp_{net}")
-
-
 class Strip:
     """A substrate tie of any size from the kit's ptap1, tied at one point near its left end."""
 
     def __init__(self, kit, width, height):
         self.cell = kit.cell("ptap1", w=f"{width:.2f}u", l=f"{height:.2f}u")
-        self.width, self.size = width, height
+        self.size = height
         self.left, self.right, self.height = -0.03, width + 0.03, height + 0.03
 
     def draw(self, frame, x):
@@ -691,7 +686,7 @@ def draw_comparator(kit, devices, layout):
         item = Mos(kit, "xcmp." + name, device)
         return item.mirrored() if mirrored else item
 
-    def item(name, supply, well, mirrored=False, tie_net=None):
+    def item(name, supply, mirrored=False, tie_net=None):
         if name in ("ntap", "ptap"):
             return Tap(kit, supply, name == "ntap")
         if name == "tap":
@@ -706,8 +701,8 @@ def draw_comparator(kit, devices, layout):
     def rows(names, supply, well, mirrored_names=(), tie_net=None):
         """The left row of a band, ending AXIS_GAP short of the axis, and the right one, starting as far beyond it."""
         left, right = names
-        return (Row([item(n, supply, well, False, tie_net) for n in left], well=well),
-                Row([item(n, supply, well, n in mirrored_names, tie_net) for n in right], well=well))
+        return (Row([item(n, supply, False, tie_net) for n in left], well=well),
+                Row([item(n, supply, n in mirrored_names, tie_net) for n in right], well=well))
 
     def draw_rows(pair, base, faces_down):
         left_row, right_row = pair
@@ -725,10 +720,10 @@ def draw_comparator(kit, devices, layout):
     # latch half, drawn once and placed twice
     half = layout.create_cell("redac_comparator_half")
     half_canvas = Canvas(layout, half)
-    upper = Row([item(n, "avdd", True) for n in LATCH_UPPER], well=True)
-    lower = Row([item(n, "vss", False) for n in LATCH_LOWER])
-    buffer_upper = Row([item(n, "avdd", True) for n in BUFFER_UPPER], well=True)
-    buffer_lower = Row([item(n, "vss", False) for n in BUFFER_LOWER])
+    upper = Row([item(n, "avdd") for n in LATCH_UPPER], well=True)
+    lower = Row([item(n, "vss") for n in LATCH_LOWER])
+    buffer_upper = Row([item(n, "avdd") for n in BUFFER_UPPER], well=True)
+    buffer_lower = Row([item(n, "vss") for n in BUFFER_LOWER])
     width = max(upper.width, lower.width)
     outer = -AXIS_GAP - width - COMPARATOR_GAP - max(buffer_upper.width, buffer_lower.width)
     upper_base = -upper.height
@@ -743,7 +738,7 @@ def draw_comparator(kit, devices, layout):
                   "pb": [-PB_TRUNK]})
     reach["avdd"].append(outer)
     reach["vss"].append(outer)
-    half_spans = wire(half_canvas, terminals, latch_tracks, reach)
+    wire(half_canvas, terminals, latch_tracks, reach)
     canvas.place(half, db.Trans(0, False, 0, 0))
     canvas.place(half, db.Trans(2, True, 0, 0))
 
@@ -765,7 +760,8 @@ def draw_comparator(kit, devices, layout):
     y = lower_base - lower.height - BAND_GAP
 
     # input pair
-    upper, lower = rows(PAIR_UPPER, None, True, {"xm2a", "xmd2"}, "xcmp_tail"), rows(PAIR_LOWER, None, True, {"xm1b", "xmd4"}, "xcmp_tail")
+    upper = rows(PAIR_UPPER, None, True, {"xm2a", "xmd2"}, "xcmp_tail")
+    lower = rows(PAIR_LOWER, None, True, {"xm1b", "xmd4"}, "xcmp_tail")
     pair_base = y - height(upper)
     terminals = draw_rows(upper, pair_base, True)
     first = pair_base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
@@ -824,7 +820,8 @@ def draw_comparator(kit, devices, layout):
     left, right = box.left - RING_MARGIN - RING_WIDTH, box.right + RING_MARGIN
     bottom, top = box.bottom - RING_MARGIN - RING_WIDTH, box.top + RING_MARGIN
     span, rise = right + RING_WIDTH - left, top + RING_WIDTH - bottom
-    # the sides stand between the top and bottom strips, so that no two contacts meet at a corner
+
+    # stand the sides between the top and bottom strips, so that no two contacts meet at a corner
     sides = rise - 2 * RING_WIDTH
     for x, y_, w, h in ((left, bottom, span, RING_WIDTH), (left, top, span, RING_WIDTH),
                         (left, bottom + RING_WIDTH, RING_WIDTH, sides), (right, bottom + RING_WIDTH, RING_WIDTH, sides)):
