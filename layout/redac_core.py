@@ -546,14 +546,16 @@ PAIR_UPPER = (["tap", "xmd1", "xm1a"], ["xm2a", "xmd2", "tap"])
 PAIR_LOWER = (["tap", "xmd3", "xm2b"], ["xm1b", "xmd4", "tap"])
 PAIR_TRACKS = ["pb", "xa", "tail", "xb", "pa"]
 
-# Input band: swap gates, input switches, their pull-downs and the bias.
+# Input band: swap gates, input switches, their pull-downs and the bias. Both switches of HLD
+# stand left of the axis and both of FOL right of it, so that HLD and FOL share one track height
+# and never run side by side; side by side they coupled 1.5 fF.
 INPUT_UPPER = (["ntap", "xchbp", "xenbp", "xgsp1", "xgsp2", "ntap", "xmb", "xmt1", "xmt2", "xmen"],
                ["xmen", "xmt3", "xmt4", "ntap", "xgcp2", "xgcp1", "ntap"])
-INPUT_LOWER = (["ptap", "xchbn", "xenbn", "xgsn1", "xgsn2", "ptap", "xmoff", "xpda", "xsw4", "xsw1"],
-               ["xsw2", "xsw3", "xpdb", "ptap", "xgcn2", "xgcn1", "ptap"])
-INPUT_MIRRORED = {"xmen", "xmt3", "xmt4", "xsw2", "xsw3", "xpdb"}
+INPUT_LOWER = (["ptap", "xchbn", "xenbn", "xgsn1", "xgsn2", "ptap", "xmoff", "xpda", "xsw3", "xsw1"],
+               ["xsw2", "xsw4", "xpdb", "ptap", "xgcn2", "xgcn1", "ptap"])
+INPUT_MIRRORED = {"xmen", "xmt3", "xmt4", "xsw2", "xsw4", "xpdb"}
 INPUT_TRACKS = ["avdd", "ibias", "tm", "tail", "straight_p", "crossed_p", "chop", "chopb", "cmp_en", "enb",
-                "straight", "crossed", "xa", "xb", "hld", "fol", "vss"]
+                "straight", "xa", "crossed", "xb", ("hld", "fol"), "vss"]
 
 # Load band: the capacitors above the channel and the two load resistors below it, each folded
 # into an odd number of lying sections, so that its output end faces the axis and its VSS end the
@@ -580,7 +582,13 @@ class Strip:
 
 
 def tracks_from(top, names):
-    return {net: top - index * TRACK_PITCH for index, net in enumerate(names) if net}
+    """Heights of a band's tracks from its table, where an entry may be a net, None or nets that share a height."""
+    heights = {}
+    for index, entry in enumerate(names):
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            if net:
+                heights[net] = top - index * TRACK_PITCH
+    return heights
 
 
 def wire(canvas, terminals, tracks, reach=None):

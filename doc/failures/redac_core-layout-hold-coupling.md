@@ -14,4 +14,6 @@ The first attempt is drawn, because the comparator works with it, and the wiring
 
 The input switches are now turned off while the comparator is disabled. Their gates come from two NOR gates of CHOP (or its inverse) and the inverted enable, and two small NMOS devices hold xa and xb at VSS in that state, so that the idle pair neither floats nor passes FOL on to HLD. In output frames CMP_EN is low, so the coupling of xa to xb no longer reaches HLD. In a compare frame the switches are on, but by the strobe FOL has come back to within about 1 LSB of the held form, so HLD moves by 0.6% of that difference.
 
-On the extracted core at typical, the settle testbench now settles in 243 and 249 ns (rising and falling), and the convert testbench gives a code error of 1.27 LSB (0.38 LSB at VOUT) with no wrong decision. The new devices stand at the left end of the comparator's rows, so that its mirrored halves keep their places and the latch outputs keep their balance; placed in the halves, they moved the row's ties and every decision at fast_hot came out the same.
+On the extracted core at typical, the settle testbench then settled in 243 and 249 ns (rising and falling), and the convert testbench gave a code error of 1.27 LSB (0.38 LSB at VOUT) with no wrong decision.
+
+The comparator has since been redrawn with a band of its own for the input switches, their gates and pull-downs. Its first draw put the HLD and FOL tracks side by side across the band, and the extraction gave 1.5 fF between them. Both switches of HLD now stand left of the pair's axis and both of FOL right of it, on one track height, which leaves no capacitance between HLD and FOL in the extraction and 0.36 fF between xa and xb. The settle and convert testbenches have not been run on that draw.

@@ -1,11 +1,28 @@
-# Kickback after the input switches were gated
+# Kickback onto the held input through the comparator's wiring
 
-With the input switches gated by CMP_EN, the comparator testbench on the extracted core gives a kickback of 0.1106 mV at fast_hot against the 0.1 mV budget (0.0858 mV at typical and 0.0659 mV at slow_cold). Before the change it gave 0.091 mV there. The kick is the held input moving while STROBE is high, by up to 0.11 mV over the 90 ns after the latch has decided, and it comes back by half once STROBE falls. It is largest with CHOP high and the decision low, so it depends on which side of the pair holds INP and on the latch's state, which points at the preamplifier's outputs coupling back through the pair.
+The kickback is the held input moving while STROBE is high, after the latch has decided. It is
+measured by the comparator testbench on the extracted core, against 0.1 mV.
 
-Attempts, each with the comparator testbench at fast_hot:
+The mirrored draw first placed the input switches next to the SR latch's first stage, and the
+gate wires of that stage coupled 0.26 fF to HLD and FOL, which gave 0.36 mV at typical. A
+substrate tie between them brought it to 0.065 mV. Once the input switches were gated by CMP_EN,
+with their pull-downs and NOR gates at the end of the comparator's rows, the kickback rose to
+0.1106 mV at fast_hot (0.0858 mV at typical and 0.0659 mV at slow_cold). It was largest with CHOP
+high and the decision low.
 
-1. The pull-downs of xa and xb in the mirrored halves of the comparator's lower row: 0.1176 mV, and one decision at 0.5 mV of overdrive came out wrong, because the added devices moved the row's ties and with them the latch outputs' balance.
-2. The pull-downs and the NOR gates at the left end of the rows, their four nets on tracks below the tail: 0.1106 mV, and no wrong decision at any corner.
-3. The same with the four tracks between HLD and FOL and the tail: 0.1087 mV, but two wrong decisions at fast_hot.
+## Cause
 
-The second attempt is drawn. The row comparator_kickback stays open with its figure. The kick does not reach a conversion, because the decision is registered 50 ns after the strobe and the held level is not used again after the compare.
+The pull-downs of xa and xb stood next to the strobe inverter and the output buffer, and the xa
+and xb tracks started there and ran across both halves of the latch band. The Metal4 stubs of
+strb, q, ob and OUT, which switch at every decision, crossed both of the pair's input nets.
+Placing the pull-downs elsewhere in the same band gave 0.1176 mV and 0.1087 mV at fast_hot, and
+moved the latch's balance, so the wiring of one band could not keep the decision away from the
+inputs.
+
+## Fix
+
+The comparator now has four bands: the latch, the input pair, the inputs with the bias, and the
+loads. The latch band alone carries the nets that switch at a decision, and only the pair and
+input bands carry xa, xb, HLD and FOL, so the extraction holds no capacitance between a decision
+net and any of them. The comparator testbench on the extracted core gives 0.0136 mV at typical
+with no wrong decision.
