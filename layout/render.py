@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "build/layout/redac_core.gds"
 PICTURE = ROOT / "doc/redac_core_layout.png"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-WIDTH = 1000
+LONGEST = 1600       # pixels along the layout's longer side
 
 # the marker and text layers hide the devices, so leave them out
 HIDDEN = {(44, 0), (51, 0), (52, 0), (63, 0), (111, 0), (28, 0), (128, 0), (30, 25)}
@@ -43,8 +43,8 @@ def main():
     view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image(str(PICTURE), WIDTH, height)
+    scale = LONGEST / max(box.width(), box.height())
+    view.save_image(str(PICTURE), int(box.width() * scale), int(box.height() * scale))
 
     sign(PICTURE, "Software", "layout/render.py, from build/layout/redac_core.gds of layout/redac_core.py")
     print(f"wrote {PICTURE.relative_to(ROOT)} ({PICTURE.stat().st_size // 1024} kB)")
