@@ -859,7 +859,6 @@ def build():
     def mos(name):
         return Mos(kit, name, devices[name])
 
-
     def kind(name, prefix, model):
         return name.startswith(prefix) and devices[name]["model"] == model
 
@@ -888,13 +887,13 @@ def build():
     # stack the bands from the top down, every row flush with the spine side
     right = max(row.width for band in bands for row in band[:2])
     y, tracks = 0.0, []
-    for upper, lower, names in bands:
+    for upper, lower, table in bands:
         base = y - upper.height - 1.0
         terminals = upper.draw(canvas, right - upper.width, base, True)
         first_track = base + DRAIN_Y - LEVEL_STEP - UPPER_MARGIN
-        lower_base = first_track - (len(names) - 1) * TRACK_PITCH - QUIET_GAP * len(set(names) & QUIET) * 2 - LOWER_MARGIN
+        lower_base = first_track - (len(table) - 1) * TRACK_PITCH - QUIET_GAP * len(set(table) & QUIET) * 2 - LOWER_MARGIN
         terminals += lower.draw(canvas, right - lower.width, lower_base, False)
-        tracks.append(channel(canvas, terminals, first_track, names))
+        tracks.append(channel(canvas, terminals, first_track, table))
         y = lower_base - lower.height - 1.0 - BAND_GAP
 
     # the comparator below, flush with the spine side, its supplies joined to the spine
