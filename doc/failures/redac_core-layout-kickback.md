@@ -24,5 +24,6 @@ inputs.
 The comparator now has four bands: the latch, the input pair, the inputs with the bias, and the
 loads. The latch band alone carries the nets that switch at a decision, and only the pair and
 input bands carry xa, xb, HLD and FOL, so the extraction holds no capacitance between a decision
-net and any of them. The comparator testbench on the extracted core gives 0.0136 mV at typical
-with no wrong decision.
+net and any of them. The comparator testbench on the extracted core (run outside CI) gives
+0.0135, 0.0126 and 0.0153 mV at typical, slow_cold and fast_hot, with no wrong decision at any
+corner.

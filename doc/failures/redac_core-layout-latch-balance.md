@@ -39,6 +39,7 @@ Attempts with the new draw, each on the extracted core at typical:
 3. Lower tracks reaching under the other output's step: 0.10 fF apart, as the runs still saw the
    other output's tracks for unequal lengths.
 4. Shields between the runs and the output tracks: op and on within 0.002 fF of each other, and
-   no wrong decision at 0.2 mV (scratch deck) or in the comparator testbench.
+   no wrong decision at 0.2 mV (scratch deck).
 
-The fourth is drawn, with no trimmed constant.
+The fourth is drawn, with no trimmed constant. The comparator testbench on the extracted core (run
+outside CI) makes no wrong decision at 0.5 mV of overdrive at typical, slow_cold and fast_hot.
