@@ -638,6 +638,11 @@ def cross(canvas, heights, near, far, shield):
             trunk(canvas, x, level, supply)
 
 
+def mirrored(terminals, nets):
+    """For each net, the mirror images about the axis of its stubs, for a track that must stay symmetric."""
+    return {net: [-terminal.x for terminal in terminals if terminal.net == net] for net in nets}
+
+
 def trunk(canvas, x, y1, y2):
     canvas.square(VIA[3], x, y1, VIA_SIZE)
     canvas.square(VIA[3], x, y2, VIA_SIZE)
@@ -790,11 +795,10 @@ def draw_comparator(kit, devices, layout):
     input_tracks = tracks_from(first, INPUT_TRACKS)
     lower_base = first - (len(INPUT_TRACKS) - 1) * TRACK_PITCH - LOWER_REACH
     terminals += draw_rows(lower, lower_base, False)
-    tails = [terminal.x for terminal in terminals if terminal.net == "tail"]
 
-    # extend the tail's track to the mirror image of its stubs, so that the tail stays symmetric
-    spans = wire(canvas, terminals, input_tracks, {"xa": [-XA_TRUNK], "xb": [XA_TRUNK],
-                                                    "tail": [0.0] + [-x for x in tails]})
+    # extend the tail's and the supplies' tracks to the mirror images of their stubs, so that they stay symmetric
+    spans = wire(canvas, terminals, input_tracks, {"xa": [-XA_TRUNK], "xb": [XA_TRUNK], "tail": [0.0],
+                                                    **mirrored(terminals, ("tail", "avdd", "vss"))})
     trunk(canvas, -XA_TRUNK, pair_tracks["xa"], input_tracks["xa"])
     trunk(canvas, XA_TRUNK, pair_tracks["xb"], input_tracks["xb"])
     trunk(canvas, 0.0, pair_tracks["tail"], input_tracks["tail"])
@@ -818,7 +822,7 @@ def draw_comparator(kit, devices, layout):
     for terminal in terminals:
         terminal.net = terminal.net.removeprefix("xcmp_")
         terminal.down = terminal.y > first
-    wire(canvas, terminals, load_tracks, {"pb": [-PB_TRUNK], "pa": [PB_TRUNK]})
+    wire(canvas, terminals, load_tracks, {"pb": [-PB_TRUNK], "pa": [PB_TRUNK], **mirrored(terminals, ("vss",))})
     trunk(canvas, -PB_TRUNK, pair_tracks["pb"], load_tracks["pb"])
     trunk(canvas, PB_TRUNK, pair_tracks["pa"], load_tracks["pa"])
     supplies.append({"vss": load_tracks["vss"]})
