@@ -11,7 +11,8 @@ SUPPLIES = (3.0, 3.3, 3.6)
 TRIM_POINT = (27, 3.3)
 SEEDS = tuple(range(1, 9))
 # 3 sigma of the comparator's offset before chopping: sigma 5.3 mV over 8 mismatch samples of the
-# extracted core (comparator_offset bench at typical, clean-clone run at d38bfa5)
+# extracted core (comparator_offset bench at typical, clean-clone run at d38bfa5). The redrawn
+# comparator's samples reach 14.0 mV at 3 sigma about their mean (sigma 3.96 mV, same bench at a055596).
 OFFSET_3SIGMA = 16e-3
 OFFSET_CASES = (("nominal", 0.0), ("plus", OFFSET_3SIGMA), ("minus", -OFFSET_3SIGMA))
 NEAR = 2
