@@ -50,6 +50,10 @@ Xcore idle idle idle idle rst chop strobe cmpen vrefh vrefl rcn_idle hld fol ibc
 * and a mismatch of more than 1% stops the run. The transient starts from its own operating
 * point at zero supply, because a start with uic stopped at random corners with a time step
 * too small.
+* At slow_cold with the comparator drawn by hand even ngspice's pseudo-transient found no
+* operating point at 0.75 V, and a shunt of 1 TOhm from every node to ground lets gmin
+* stepping converge. It draws at most 4 pA.
+.option rshunt=1e12
 .nodeset v(xbias.ngate)=0.95 v(xbias.pgate)={vdd-1.1} v(ibfol)={vdd-1.1} v(ibbuf)={vdd-1.1}
 + v(ibcmp)={vdd-1.1} v(fol)={level} v(fb)={level} v(hld)={level} v(vout)={level}
 + v(xfol.z)={level} v(xbuf.z)={level} v(xfol.nsi)={level+0.85} v(xfol.nsf)={level+0.85}

@@ -290,7 +290,7 @@ Review of the plan's revision after the drawn core
      - A comparator offset of 5 to 10 mV puts each CHOP state's null 14 to 28 steps away, where averaging the passes does not land on the nearest word.
      - serious
      - The offset is removed before the word search, down to about 1 mV, in the comparator or in the procedure.
-     - Pending (row ``comparator_offset``). The model's nominal comparator has an offset of 0.05 mV, so the averaging of the passes is not tested against a real offset here, where the search lands within a step of the nearest word.
+     - R23. The model bench's search runs with the comparator's offset at 16 mV either side of its nominal figure, 8 seeds each.
    * - 20
      - The va_vb budget at fast_hot does not close with half a step and the resistor's mismatch.
      - serious
@@ -311,3 +311,38 @@ Review of the plan's revision after the drawn core
      - minor
      - The well's junction capacitance in the schematic, and the skew row with it.
      - Pending (row ``last_digit``).
+
+Review of the comparator and the search's offset
+------------------------------------------------
+
+The drawn comparator's offset was measured over mismatch samples and found to be a real spread of about 5 mV sigma, far beyond what averaging the CHOP passes cancels, and its layout was found to be balanced by a constant found by trial. The repairs below follow. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - With the comparator's offset of the samples (sigma 5.3 mV, up to 17.5 mV at 3 sigma), each CHOP state's null lies 10 to 50 steps away, where V_A - V_B is neither straight nor monotonic in the word (finding 19).
+     - serious
+     - The offset is removed in the procedure. It measures the offset with the pedestal in LSB, a held code below B against its live neighbours, in each CHOP state, and shifts the live code of each trial by it. Offset storage in the comparator was not chosen, because the latch behind a preamplifier gain of 6 sets most of the offset, which storage at the preamplifier does not remove, and it would add switches on HLD and FOL. The logic already samples CODE at every frame edge, so no logic change was needed. A search takes 246 calibration cycles instead of 144.
+     - Project rows on bench ``model``, which searches with the comparator's offset at its nominal figure and 16 mV either side, 8 seeds each: ``comparator_offset`` (offset left after the shift, at most 1 mV), ``search_word`` (every stored word within one step of the nearest word) and ``search_nearest`` (at least 5 of 8 seeds on it). RESULT_R23. The logic bench runs calibration cycles whose two frames carry different codes (figure ``live_code_compares``), and the tests of the procedure measure offsets of 0 and 20 mV either side with and without noise.
+   * - R24
+     - The latch was balanced on the extraction by a constant found by trial (``TWIST_BALANCE``), and the layout script routed any netlist through channels and trunks.
+     - serious
+     - The comparator is drawn by hand. One latch half is drawn and placed mirrored about the pair's axis, so the tails, the strobe and the supplies are symmetric by construction, and both latch outputs cross at the axis the same way between shielding supply tracks. The driver's and the RC network's bands take their tracks and trunks from written tables, and a net missing from them stops the script.
+     - ``signoff/redac_core.toml`` (DRC, LVS and the planted layout fault) RESULT_R24_CORE. Stretch row ``comparator_offset_nominal``, the nominal extracted core's offset, RESULT_R24_NOMINAL, and row ``comparator_offset_raw`` over 8 samples, RESULT_R24_RAW against 5 mV (pending: the latch's mismatch, not the wiring, sets the spread).
+   * - R25
+     - Kickback onto the held input was 0.111 mV at fast_hot. The decision nets' stubs crossed the comparator's input nets, 1.59 fF in all.
+     - serious
+     - Only the latch band carries decision nets, and only the pair and input bands carry xa, xb, HLD and FOL.
+     - Row ``comparator_kickback``, RESULT_R25. The comparator bench prints the extracted coupling of the decision nets onto xa, xb, HLD and FOL (figures ``coupling_*_af``), RESULT_R25_COUPLING.
+   * - R26
+     - The comparator had no guard ring, and its load resistors and capacitors no substrate tie in their rows.
+     - minor
+     - A ptap ring tied to VSS by its own wire surrounds the comparator, and the loads and capacitors sit between substrate ties.
+     - DRC and LVS of the drawn core in ``signoff/redac_core.toml``.

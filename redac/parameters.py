@@ -446,7 +446,8 @@ def temperature_in_log(path, wanted):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", text)]
+    # ngspice's notes on stderr can break into the line, so only whole lines count.
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+) and TNOM", text)]
     if not found:
         raise MeasurementError(f"{path}: no analysis temperature in the log")
     wrong = [value for value in found if abs(value - wanted) > 1e-6]

@@ -297,6 +297,21 @@ def test_temperature_in_log():
         p.temperature_in_log(CASES / "ragged.txt", 27.0)
 
 
+def test_temperature_in_log_skips_a_line_broken_by_a_note(tmp_path):
+    print("analysis temperature in a log whose line a gmin note broke")
+    whole = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    broken = "Doing analysis at TEMP = -4Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n0.000000 and TNOM = 27.000000\n"
+    log = tmp_path / "broken.log"
+    log.write_text(whole + broken + whole)
+    assert p.temperature_in_log(log, -40.0) == 2
+    log.write_text(whole + broken + whole.replace("-40.000000", "27.000000"))
+    with pytest.raises(p.MeasurementError):
+        p.temperature_in_log(log, -40.0)
+    log.write_text(broken)
+    with pytest.raises(p.MeasurementError):
+        p.temperature_in_log(log, -40.0)
+
+
 # parameter files
 
 def test_write_and_read(tmp_path):

@@ -44,9 +44,11 @@ READY falls in the clock in which TRIM differs from the word of the table in use
 
 ## Trim
 
-The trim compares one code written two ways, on either side of the break where digit 15 first turns on. In the first form (V_A) digit 15 is withheld and the lower digits carry the code, and in the second (V_B) the code is converted normally. Raise CALIBRATE for one frame with CODE set. The next frame converts and holds the first form, the frame after it converts the other form and strobes the comparator between the held and the live level, and DONE then marks a valid DECISION. V_A above V_B means that the word is too small.
+The trim compares one code written two ways, on either side of the break where digit 15 first turns on. In the first form (V_A) digit 15 is withheld and the lower digits carry the code, and in the second (V_B) the code is converted normally. Raise CALIBRATE with CODE set before a frame edge. The frame that starts there converts the held form. The next one converts the other form of the CODE present at its own start while HLD takes the first, and the one after drives the live form and strobes the comparator between the held and the live level. DONE then marks a valid DECISION. CODE is sampled at every frame edge, so the held and the live code can differ. With equal codes, V_A above V_B means that the word is too small.
 
-`python3 -m redac.calibrate` is the procedure that a tester runs. For each trial word it chooses the code from B to B+31 (B is the least code that uses digit 15) whose two forms leave the closest residues, using the logic's own arithmetic. It searches the nine bits MSB first sixteen times, four times in each state of CHOP and ORDER. Each pass ends on the floor of the null, so the procedure stores the mean of the sixteen words plus half a step, rounded with halves going up, which is the word nearest to the null when noise spreads the passes. CHOP cancels the comparator's offset and ORDER the hold's pedestal. The procedure talks to the macro through a small interface (set the word, run one calibration cycle, read DECISION), so a tester's interface can replace the model's.
+`python3 -m redac.calibrate` is the procedure that a tester runs. It first measures the comparator's offset, with the hold pedestal, in LSB in each CHOP state. Below B (the least code that uses digit 15) both forms of a code are one conversion, so a held code B - 32 against the live codes B - 64 to B - 1 sees nothing but that offset, and a sign search over the live code finds where DECISION flips. The offset is measured at midscale, then after one short round of four passes again at that round's word, eight times, because the size of a live step depends on the trial word. Each trial of the word search then shifts the live code by the offset of its CHOP state, rounded to whole codes, so that every pass works near its null, where V_A - V_B is straight in the word. Without the shift the drawn comparator's offset (sigma about 4 mV) would put each CHOP state's null 10 to 40 steps away, where V_A - V_B is not even monotonic.
+
+For each trial word the procedure chooses the held code from B to B+31 whose two forms leave the closest residues and whose live steps come nearest the measured offset, using the logic's own arithmetic. It searches the nine bits MSB first sixteen times, four times in each state of CHOP and ORDER. Each pass ends on the floor of the null, so the procedure stores the mean of the sixteen words plus half a step, rounded with halves going up, which is the word nearest to the null when noise spreads the passes. CHOP and ORDER cancel what the shift leaves of the offset and the pedestal. A search takes 246 calibration cycles, about 1 ms at a 10 MHz clock. The procedure talks to the macro through a small interface (set the word, run one calibration cycle with a held and a live code, read DECISION), so a tester's interface can replace the model's.
 
 ## Electrical characteristics
 

@@ -10,4 +10,4 @@ Attempts on that sample (7), each with the same mismatch draw:
 2. Latch devices with 4.4 times their area: 7.5 mV became 5.3 mV, and with the reset devices also 4 times larger 4.4 mV. Over 8 samples sigma was then 2.5 mV, which is no better within the spread of 8 samples.
 3. Latch devices with 17.6 times their area and the larger reset devices: 3.6 mV on the same sample.
 
-The offset is cancelled by the chopped calibration, which averages the words found in both CHOP states, so the budget bounds a residue rather than a binding row. It stays open in signoff/pending with its figure. A second gain stage ahead of the latch is the next step.
+Averaging the words of both CHOP states cancels such an offset only where V_A - V_B is straight in the word, which it is not 10 or more steps from the null. The trim procedure therefore measures the offset in LSB with the macro before the word search and shifts each trial's live code by it (row comparator_offset judges what is left, on the model bench). On the comparator drawn by hand (commit a055596, comparator_offset testbench at typical outside CI) the 8 samples read 4.43, 6.04, 3.07, -0.78, 5.79, -5.86, 3.33 and 1.09 mV (sigma 3.96 mV) and the nominal core 0.02 mV, so the latch's mismatch, not its wiring, sets the spread. The raw row stays open in signoff/pending as comparator_offset_raw. A second gain stage ahead of the latch would shrink it.
