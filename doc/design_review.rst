@@ -330,17 +330,17 @@ The drawn comparator's offset was measured over mismatch samples and found to be
      - With the comparator's offset of the samples (sigma 5.3 mV, up to 17.5 mV at 3 sigma), each CHOP state's null lies 10 to 50 steps away, where V_A - V_B is neither straight nor monotonic in the word (finding 19).
      - serious
      - The offset is removed in the procedure. It measures the offset with the pedestal in LSB, a held code below B against its live neighbours, in each CHOP state, and shifts the live code of each trial by it. Offset storage in the comparator was not chosen, because the latch behind a preamplifier gain of 6 sets most of the offset, which storage at the preamplifier does not remove, and it would add switches on HLD and FOL. The logic already samples CODE at every frame edge, so no logic change was needed. A search takes 246 calibration cycles instead of 144.
-     - Project rows on bench ``model``, which searches with the comparator's offset at its nominal figure and 16 mV either side, 8 seeds each: ``comparator_offset`` (offset left after the shift, at most 1 mV), ``search_word`` (every stored word within one step of the nearest word) and ``search_nearest`` (at least 5 of 8 seeds on it). RESULT_R23. The logic bench runs calibration cycles whose two frames carry different codes (figure ``live_code_compares``), and the tests of the procedure measure offsets of 0 and 20 mV either side with and without noise.
+     - Project rows on bench ``model``, which searches with the comparator's offset at its nominal figure and 16 mV either side, 8 seeds each: ``comparator_offset`` (offset left after the shift, at most 1 mV), ``search_word`` (every stored word within one step of the nearest word) and ``search_nearest`` (at least 5 of 8 seeds on it). In the clean-clone run at commit 59bc1a1 every stored word lay within one step of the nearest word at every corner, the offset left was at most 0.92 mV, and 4, 4 and 7 of the 8 seeds stored the nearest word at typical, slow_cold and fast_hot at the worst offset (pending row ``search_nearest``, where the null lies near the middle of a step). The logic bench runs calibration cycles whose two frames carry different codes (figure ``live_code_compares``), and the tests of the procedure measure offsets of 0 and 20 mV either side with and without noise.
    * - R24
      - The latch was balanced on the extraction by a constant found by trial (``TWIST_BALANCE``), and the layout script routed any netlist through channels and trunks.
      - serious
      - The comparator is drawn by hand. One latch half is drawn and placed mirrored about the pair's axis, so the tails, the strobe and the supplies are symmetric by construction, and both latch outputs cross at the axis the same way between shielding supply tracks. The driver's and the RC network's bands take their tracks and trunks from written tables, and a net missing from them stops the script.
-     - ``signoff/redac_core.toml`` (DRC, LVS and the planted layout fault) RESULT_R24_CORE. Stretch row ``comparator_offset_nominal``, the nominal extracted core's offset, RESULT_R24_NOMINAL, and row ``comparator_offset_raw`` over 8 samples, RESULT_R24_RAW against 5 mV (pending: the latch's mismatch, not the wiring, sets the spread).
+     - ``signoff/redac_core.toml`` (DRC, LVS and the planted layout fault) in the same run, and the core's area fell from 258.5 by 413.2 um to 126.2 by 443.2 um. Stretch row ``comparator_offset_nominal``, the nominal extracted core's offset, 0.15, 0.11 and 0.22 mV at typical, slow_cold and fast_hot, and row ``comparator_offset_raw`` over 8 samples, 3 sigma of 14.0 mV (sigma 3.96 mV) against 5 mV (pending: the latch's mismatch, not the wiring, sets the spread).
    * - R25
      - Kickback onto the held input was 0.111 mV at fast_hot. The decision nets' stubs crossed the comparator's input nets, 1.59 fF in all.
      - serious
      - Only the latch band carries decision nets, and only the pair and input bands carry xa, xb, HLD and FOL.
-     - Row ``comparator_kickback``, RESULT_R25. The comparator bench prints the extracted coupling of the decision nets onto xa, xb, HLD and FOL (figures ``coupling_*_af``), RESULT_R25_COUPLING.
+     - Row ``comparator_kickback``, 0.0135, 0.0126 and 0.0153 mV at typical, slow_cold and fast_hot. The comparator bench prints the extracted coupling of the decision nets onto xa, xb, HLD and FOL (figures ``coupling_*_af``), 0 aF onto each.
    * - R26
      - The comparator had no guard ring, and its load resistors and capacitors no substrate tie in their rows.
      - minor

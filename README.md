@@ -22,22 +22,22 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Results
 
-Every figure below comes from the clean-clone runs of `.ci/run` at commits 0a469c1 and a77aed1 (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). The second run differs from the first only in the model bench's handling of a follower that cannot reach the bottom of the span, which the planted tail fault needs, and its bench figures are those of the first. In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
+Every figure below comes from the clean-clone run of `.ci/run` at commit 59bc1a1 (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). Its bench figures repeat those of the run at commit 42e8a1a, which stopped at slow_cold on a log line that ngspice's notes had broken and on the follower loop's operating point, both mended in 59bc1a1. In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
 
 | row | limit | worst | bench | source | status |
 |---|---|---|---|---|---|
 | tau_drift (redac_core.toml), -40 to 105 C, 3.0 and 3.6 V | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core alone | met |
 | tau_drift (redac.toml) | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core | met |
-| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 0.843 mV (fast_hot); 0.725 and 0.626 mV at typical and slow_cold | trim | extracted core | met |
-| model_agreement | at most 0.5 LSB | 0.181 LSB (slow_cold) | trim | model against extracted core | met |
-| inl_temperature | at most 3 LSB | 2.70 LSB (fast_hot) | model | model, worst of the words of 8 seeds | met |
-| dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.777 LSB (fast_hot) | model | model, worst of the words of 8 seeds | met |
-| sndr, 5.0 kHz, 27 C | at least 56 dB | 56.65 dB (slow_cold); 57.59 and 57.86 dB at typical and fast_hot | model | model, worst of the words of 8 seeds | met |
-| inl_temperature_stretch | at most 1 LSB | 2.70 LSB | model | model | stretch, missed |
-| dnl_temperature_stretch | at most 0.9 LSB | 3.36 LSB (fast_hot) | model | model | stretch, missed |
+| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 0.814 mV (fast_hot); 0.452 and 0.634 mV at typical and slow_cold | trim | extracted core | met |
+| model_agreement | at most 0.5 LSB | 0.189 LSB (slow_cold) | trim | model against extracted core | met |
+| inl_temperature | at most 3 LSB | 2.54 LSB (slow_cold) | model | model, worst of the words of 8 seeds | met |
+| dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.612 LSB (typical) | model | model, worst of the words of 8 seeds | met |
+| sndr, 5.0 kHz, 27 C | at least 56 dB | 56.75 dB (slow_cold); 57.55 and 58.01 dB at typical and fast_hot | model | model, worst of the words of 8 seeds | met |
+| inl_temperature_stretch | at most 1 LSB | 2.54 LSB | model | model | stretch, missed |
+| dnl_temperature_stretch | at most 0.9 LSB | 2.78 LSB (fast_hot) | model | model | stretch, missed |
 | buffer_settling | at most 1000 ns | 356 ns (slow_cold) | settle | extracted core | met |
 | power, typical, comparator idle | at most 450 uW | 388.8 uW, of which the logic 61.8 uW | power | extracted core and routed logic | met |
-| function_typical | at most 2 LSB | 0.74 LSB | convert | extracted core | met |
+| function_typical | at most 2 LSB | 0.73 LSB | convert | extracted core | met |
 | function | at most 3 LSB | 1.13 LSB (slow_cold) | convert | extracted core | met |
 | function_decisions | 0 errors | 0 | convert | extracted core | met |
 | follower_stability | at least 60 degrees | 62.2 degrees (fast_hot) | follower_loop | extracted comparator | met |
@@ -49,9 +49,13 @@ Every figure below comes from the clean-clone runs of `.ci/run` at commits 0a469
 | last_digit (project) | at most 50 ps | 164 ps (fast_hot) | end_charge | extracted core | open: single-pulse reference |
 | rcn_nonlinear_cap (project) | at most 0.5% | 0.481% (fast_hot) | rcn_cap | schematic of the RC network | met |
 | end_switch_change (project) | at most 25 Ohm | 15.5 Ohm (slow_cold) | rcn_cap | schematic of the RC network | met |
-| comparator_offset (project), 3 sigma | within 5 mV | -17.5 mV (typical) | comparator_offset | extracted core | open |
-| comparator_decision (project) | at most 30 ns | 3.00 ns (slow_cold) | comparator | extracted core | met |
-| comparator_kickback (project) | at most 0.1 mV | 0.111 mV (fast_hot) | comparator | extracted core | open |
+| comparator_offset (project), left after the procedure's shift, offset 16 mV either side of nominal, 8 seeds | at most 1 mV | 0.923 mV (typical) | model | model | met |
+| comparator_offset_raw (project), before chopping, 3 sigma about the mean | within 5 mV | 14.0 mV (typical) | comparator_offset | extracted core | open |
+| comparator_offset_nominal (project), no mismatch | within 5 mV | 0.22 mV (fast_hot) | comparator_offset | extracted core | stretch, met |
+| search_word (project), stored word from the nearest word | at most 1 step | 1 step | model | model | met |
+| search_nearest (project), share of 8 seeds on the nearest word | at least 0.6 | 0.5 (typical and slow_cold); 0.875 at fast_hot | model | model | open |
+| comparator_decision (project) | at most 30 ns | 2.39 ns (slow_cold) | comparator | extracted core | met |
+| comparator_kickback (project) | at most 0.1 mV | 0.0153 mV (fast_hot) | comparator | extracted core | met |
 | comparator_overdrive (project) | 0 errors | 0 | comparator | extracted core | met |
 | level_delay (project) | at most 20 ns | 1.03 ns (slow_cold) | levels | schematic | met |
 | follower_settling (project) | at most 0.1 mV | 0.114 mV (slow_cold) | follower_settle | extracted core | open |
@@ -59,17 +63,19 @@ Every figure below comes from the clean-clone runs of `.ci/run` at commits 0a469
 | follower_loop_gain (project) | at least 80 dB | 65.8 dB (fast_hot, 0.2 V) | follower_loop | schematic | open |
 | buffer_loop_gain (project) | at least 80 dB | 80.6 dB (fast_hot, 0.25 V) | buffer_loop | schematic | met |
 | buffer_line (project), VOUT - HLD from the line over 0.24 to 1.25 V | at most 0.1 mV | 0.038 mV (fast_hot) | buffer_line | schematic | met |
-| model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.626 LSB (slow_cold, code 1023); 0.249 and 0.341 LSB at typical and fast_hot | convert | model against extracted core | open |
-| hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.374, 0.082, 0.048 mV | hold | schematic | met |
+| model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.530 LSB (slow_cold, code 1023); 0.228 and 0.337 LSB at typical and fast_hot | convert | model against extracted core | open |
+| hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.372, 0.078, 0.049 mV | hold | schematic | met |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. The core measures 258.5 by 413.2 um (doc/redac_core_layout.png). The search stores the nearest word. For the 8 noise seeds of the model bench it stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot, and the trim and convert benches, which search once in their own runs, stored 270, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 59.08, 57.69 and 59.58 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 14.9 and 418.7 LSB at typical and slow_cold against 3 LSB in the run at commit a77aed1) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold and buffer.
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. DRC runs the kit's KLayout deck without its antenna rules, and its density rules only on cells marked as finished tiles, which the core is not. The core measures 126.2 by 443.2 um (doc/redac_core_layout.png). Its comparator is drawn by hand with mirrored latch halves inside a guard ring, and the extraction holds no capacitance between the nets that switch at a decision and the comparator's inputs.
+
+The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at typical, slow_cold and fast_hot), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.99, 57.82 and 59.89 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, FAULTFIG) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold, buffer and comparator.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
-| one trim run | 119 to 155 s of one core | the clean-clone run at commit 0a469c1, 27 runs |
-| one convert run, whole macro | 662 to 685 s of one core | the clean-clone run at commit 0a469c1, three corners |
-| one model run, nine points | 761 to 777 s of CPU, in three processes | the clean-clone run at commit 0a469c1, three corners |
-| `.ci/run` on a clean clone, 8 cores | 56 minutes (3351 s), over the 30 aimed at | commit a77aed1 |
+| one trim run | 159 to 299 s of one core | the clean-clone run at commit 59bc1a1, 27 runs |
+| one convert run, whole macro | 885 to 950 s of one core | the clean-clone run at commit 59bc1a1, three corners |
+| one model run, nine points and 24 searches | 1195 to 1298 s of CPU, in three processes for the points | the clean-clone run at commit 59bc1a1, three corners |
+| `.ci/run` on a clean clone, 8 cores | CITIME, over the 30 aimed at | commit 59bc1a1 |
 
 ## Sign-off
 
@@ -118,7 +124,7 @@ Other targets are `make gds` (draws the core into `build/layout/redac_core.gds` 
 | 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge in 18 (NARROW high) | idle |
 | 19 | open | open | off | opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
 
-A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD is launched on the falling edge in clock 17, half a clock after the end switch opens, so the hold capacitor never loads FOL while the last digit charges RCN. NARROW opens the hold's wide switch a clock later, so the sample is taken through the narrow path, whose 10 kOhm of rppd narrows the band of the follower's noise that the hold passes. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form and strobes the comparator between the held and the live level.
+A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD is launched on the falling edge in clock 17, half a clock after the end switch opens, so the hold capacitor never loads FOL while the last digit charges RCN. NARROW opens the hold's wide switch a clock later, so the sample is taken through the narrow path, whose 10 kOhm of rppd narrows the band of the follower's noise that the hold passes. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form of the CODE sampled at its own start, and the comparator is strobed between the held and the live level in the frame that drives it. The trim procedure uses a live code that differs from the held one to take the comparator's offset off.
 
 ## Files
 

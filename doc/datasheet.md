@@ -52,44 +52,46 @@ For each trial word the procedure chooses the held code from B to B+31 whose two
 
 ## Electrical characteristics
 
-Each figure names where it comes from: the real-number model (parameters from block simulations at the bench's corner), the extracted core (the drawn driver, RC network and comparator extracted, the other blocks from their schematics), or a schematic. All come from the clean-clone sign-off run at commit 0a469c1 (`signoff run signoff/redac.toml` and `signoff/redac_core.toml`), whose bench figures the run at commit a77aed1 repeats. Minimum and maximum are over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C, passives bcs), and typical is the typical corner. The model's figures are the worst over the words that the trim search stores for 8 noise seeds.
+Each figure names where it comes from: the real-number model (parameters from block simulations at the bench's corner), the extracted core (the drawn driver, RC network and comparator extracted, the other blocks from their schematics), or a schematic. All come from the clean-clone sign-off run at commit 59bc1a1 (`signoff run signoff/redac.toml` and `signoff/redac_core.toml`). Minimum and maximum are over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C, passives bcs), and typical is the typical corner. The model's figures are the worst over the words that the trim search stores for 8 noise seeds.
 
 | parameter | min | typical | max | unit | source | bench |
 |---|---|---|---|---|---|---|
 | resolution | | 10 | | bits | | |
 | output range, VREFL to VREFH | 0.25 | | 1.25 | V | | |
 | update rate at a 10 MHz clock | | 500 | | kS/s | | |
-| INL after trim at 27 C, endpoint fit, worst over -40 to 105 C and 3.0 to 3.6 V | 1.99 | 1.99 | 2.70 | LSB | model | model |
-| DNL after trim at 27 C, worst over 3.0 to 3.6 V | 0.59 | 0.61 | 0.78 | LSB | model | model |
-| DNL with the 27 C word held, worst over -40 to 105 C | 1.26 | 1.55 | 3.36 | LSB | model | model |
-| SNDR, full-scale 5.0 kHz sine, trimmed at 27 C | 56.7 | 57.6 | 57.9 | dB | model | model |
-| SNDR without noise, quantisation included | 57.7 | 59.1 | 59.6 | dB | model | model |
-| code error of the whole circuit against the endpoint line (codes 0, 300, 308, 1023 and a trim pair) | 0.36 | 0.74 | 1.13 | LSB | extracted core | convert |
-| model's VOUT against the transistors' at those codes | 0.25 | 0.25 | 0.63 | LSB | model and extracted core | convert |
+| INL after trim at 27 C, endpoint fit, worst over -40 to 105 C and 3.0 to 3.6 V | 1.99 | 1.99 | 2.54 | LSB | model | model |
+| DNL after trim at 27 C, worst over 3.0 to 3.6 V | 0.38 | 0.61 | 0.61 | LSB | model | model |
+| DNL with the 27 C word held, worst over -40 to 105 C | 1.24 | 1.56 | 2.78 | LSB | model | model |
+| SNDR, full-scale 5.0 kHz sine, trimmed at 27 C | 56.7 | 57.6 | 58.0 | dB | model | model |
+| SNDR without noise, quantisation included | 57.8 | 59.0 | 59.9 | dB | model | model |
+| code error of the whole circuit against the endpoint line (codes 0, 300, 308, 1023 and a trim pair) | 0.35 | 0.73 | 1.13 | LSB | extracted core | convert |
+| model's VOUT against the transistors' at those codes | 0.23 | 0.23 | 0.53 | LSB | model and extracted core | convert |
 | VOUT - HLD from the straight line through its ends, 0.24 to 1.25 V, 3.0 to 3.6 V | 0.005 | 0.010 | 0.038 | mV | schematic | buffer_line |
 | change of tau from 27 C over -40 to 105 C, 3.0 and 3.6 V | 0.29 | 0.29 | 0.48 | % | extracted core alone | rc |
-| \|V_A - V_B\| at the searched word, nominal part | 0.024 | 0.031 | 0.23 | mV | extracted core | trim |
-| \|V_A - V_B\| at the searched word, 8 mismatch samples | 0.11 | | 0.84 | mV | extracted core | trim |
-| model against transistors at the trim codes | 0.09 | 0.16 | 0.18 | LSB | model and extracted core | trim |
+| \|V_A - V_B\| at the searched word, nominal part | 0.022 | 0.29 | 0.29 | mV | extracted core | trim |
+| \|V_A - V_B\| at the searched word, 8 mismatch samples | 0.024 | | 0.81 | mV | extracted core | trim |
+| model against transistors at the trim codes | 0.09 | 0.14 | 0.19 | LSB | model and extracted core | trim |
 | settling within 0.5 LSB of a full-scale step into 2 pF, from the start of tracking | 217 | 267 | 356 | ns | extracted core | settle |
 | noise of a held sample at VOUT, 27 C and 3.3 V (estimate) | 0.24 | 0.25 | 0.26 | mV rms | schematic | model |
 | power from AVDD and DVDD, comparator idle | | 388.8 | | uW | extracted core, routed logic from OpenSTA | power |
 | routed logic power at 10 MHz | | 61.8 | | uW | routed logic, OpenSTA | flow |
 | bias start-up after AVDD reaches 90%, 10 us and 1 ms ramps | 0.21 | 0.21 | 0.21 | us | schematic | startup |
-| comparator decision time | 2.58 | 2.67 | 3.00 | ns | extracted core | comparator |
-| comparator offset before chopping, 3 sigma about the mean, 8 samples | | 17.5 | | mV | extracted core | comparator_offset |
+| comparator decision time | 2.13 | 2.19 | 2.39 | ns | extracted core | comparator |
+| comparator offset before chopping, 3 sigma about the mean, 8 samples | | 14.0 | | mV | extracted core | comparator_offset |
+| comparator offset left after the trim procedure's shift, offset 16 mV either side of nominal | 0.64 | 0.92 | 0.92 | mV | model | model |
+| kickback onto the held input while STROBE is high | 0.013 | 0.014 | 0.015 | mV | extracted core | comparator |
 | follower phase margin | 62.2 | 64.4 | 66.8 | degrees | extracted comparator | follower_loop |
 | buffer phase margin into 2 pF | 64.1 | 67.1 | 68.8 | degrees | schematic | buffer_loop |
 | buffer loop gain at 0.25 V | 80.6 | 85.2 | 86.7 | dB | schematic | buffer_loop |
 | logic setup and hold slack, slow and fast Liberty, 5% derate | | 9.64, 0.09 | | ns | routed logic | flow |
 
-The trim and convert benches stored the words 270, 425 and 89 at typical, slow_cold and fast_hot, and the model bench's 8 seeds stored 270 or 271, 422 or 423 and 84 or 85. The mismatch samples of |V_A - V_B| read higher than the nominal part because the kit draws each resistor's local variation about one sigma instead of zero.
+The trim and convert benches stored the words 271, 425 and 89 at typical, slow_cold and fast_hot, and the model bench's 8 seeds stored 270 or 271, 422 or 423 and 84 or 85 at each of the three offsets, all within one step of the nearest words 271, 422 and 85. The mismatch samples of |V_A - V_B| read higher than the nominal part because the kit draws each resistor's local variation about one sigma instead of zero.
 
-Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.17 mV rms from the follower as the hold samples it in its narrow phase, 0.18 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, all with the level in the middle of the span. The comparator's offset and kickback, the last digit against single pulses, the follower's loop gain at the bottom of the span, its sampled noise on the hold_noise bench, its settling at slow_cold and the model's VOUT at slow_cold are not met, and signoff/pending gives each with its figure.
+Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.17 mV rms from the follower as the hold samples it in its narrow phase, 0.18 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, all with the level in the middle of the span. The comparator's offset before the procedure's shift, the share of seeds that store the nearest word at typical and slow_cold, the last digit against single pulses, the follower's loop gain at the bottom of the span, its sampled noise on the hold_noise bench, its settling at slow_cold and the model's VOUT at slow_cold are not met, and signoff/pending gives each with its figure.
 
 ## Curves
 
-The curves are drawn by `python3 -m redac.plots` (`make datasheet`) from the run folders of the model bench and of the rc bench on the extracted core, here those of the clean-clone run at commit 0a469c1. The model's curves show the word of its first noise seed.
+The curves are drawn by `python3 -m redac.plots` (`make datasheet`) from the run folders of the model bench and of the rc bench on the extracted core, here those of the clean-clone run at commit 59bc1a1. The model's curves show the word of its first noise seed.
 
 ![Transfer function](transfer.png)
 

@@ -1,4 +1,4 @@
-# Search off the nearest word at slow_cold with 3 sigma of offset
+# Search off the nearest word with 3 sigma of offset
 
 The model bench judges the search with the comparator's offset at its measured figure (0.05 mV) and 16 mV (3 sigma) either side, 8 noise seeds each. At slow_cold every stored word lay within one step of the nearest word (422), and the offset left after the shift was at most 0.85 mV, but only 6, 4 and 2 of the 8 seeds stored 422 at the three offsets, against at least 5 (model bench, signoff sim outside CI). Typical (5, 5 and 6 of 8) and fast_hot (8, 8 and 7 of 8) meet the row.
 
@@ -15,3 +15,5 @@ Each attempt ran the 24 searches of the model bench on the same slow_cold parame
 3. The normal form kept on the calibration code's candidates and only the withheld form shifted, down by k when held (ORDER 0) and up by k when live (ORDER 1), so that the passes null V_B of one code against the mean of V_A a shift either side: 0.625, 0.125 and 0.375. At typical the same variant gave 0.625, 0.875 and 1.0.
 
 The row stays open with 0.25. The shift cannot stay on one code, because the live code moves by whole codes, and V_A - V_B on the model differs by about 0.1 mV between codes 16 apart. Offset storage in the comparator (both inputs on FOL in clock 18) would keep the calibration code on both inputs and remove this part of the error.
+
+With the comparator drawn by hand the clean-clone run at commit 59bc1a1 put 4, 6 and 7 of the 8 seeds on the nearest word 271 at typical (measured offset, +16 mV, -16 mV), 6, 5 and 4 on 422 at slow_cold, and 8, 8 and 7 on 85 at fast_hot. At typical the seeds that missed all stored 270, one step below, with the offset at its nominal figure, so the null there also lies near the middle of a step.
