@@ -16,3 +16,7 @@ The run folders of that run show where the time went. Each run of a bench takes 
 ## After the searched word everywhere
 
 The clean-clone run at commit 0a469c1 took 2989 s for the tests and signoff (50 minutes), of which the spec phase took 2389 s and the fault check 461 s. Three changes added CPU time, each for a row that needs it. The trim bench's 27 runs each measure the corner's full parameters and search sixteen passes (119 to 155 s each, against 65 to 72 s), the convert bench measures its corner's parameters and searches its own word (662 to 685 s, against 483 to 540 s), and the model bench measures each point's stage curves and judges every word that 8 seeds store (761 to 777 s of CPU, against 427 to 433 s). Nothing is cached between benches, so every run of the nominal part's parameters is repeated in each of the trim bench's mismatch samples. A trim bench that measures the nominal part once for its eight samples is the next step, and it needs a rule for what may be shared between the runs of one bench.
+
+## After the offset measurement in the search
+
+The clean-clone run at commit 59bc1a1 took 5090 s, with two benches run beside it for about 35 minutes. Its spec phase took 3507 s and the fault check 1347 s. The search now measures the comparator's offset first (246 calibration cycles instead of 144), and the model bench judges it with the offset at three values for 8 seeds, 24 searches where there were 8. The model bench took 1195 to 1298 s of CPU a corner, and the planted follower fault, which runs the model bench again at each corner, grew with it. The searches still run one after another in each model run.
