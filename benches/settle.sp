@@ -16,12 +16,16 @@ Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 * Codes 0, 1023, 1023, 0, 0 and 0. All sixteen digits high stand in for code 1023,
 * because only the size of the step matters here. The hold tracks from the falling edge in
 * clock 17 to the falling edge in clock 19, and also during the ramp until 150 ns, so the two
-* steps reach VOUT at hold openings 2 and 4.
+* steps reach VOUT at hold openings 2 and 4. NARROW opens the wide switch at the falling edge
+* in clock 18, as the logic does, so the sample is taken through the narrow path.
 Vck ck_src 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Ven en_src 0 pulse({dvdd} 0 1950n 0.5n 0.5n 199.5n 2u)
 Vconnect connect_src 0 pulse(0 {dvdd} 250n 0.5n 0.5n 1599.5n 2u)
 Vrst rst_src 0 pulse(0 {dvdd} 202n 0.5n 0.5n 99.5n 2u)
 Vhold hold_src 0 pulse(0 {dvdd} 150n 0.5n 0.5n 1799.5n 2u)
+Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2050n 0 2050.5n {dvdd}
++ 3950n {dvdd} 3950.5n 0 4050n 0 4050.5n {dvdd} 5950n {dvdd} 5950.5n 0 6050n 0 6050.5n {dvdd}
++ 7950n {dvdd} 7950.5n 0 8050n 0 8050.5n {dvdd} 9950n {dvdd} 9950.5n 0 10050n 0 10050.5n {dvdd})
 Vd d_src 0 pwl(0 0 2250n 0 2250.5n {dvdd} 3950n {dvdd} 3950.5n 0
 + 4250n 0 4250.5n {dvdd} 5950n {dvdd} 5950.5n 0)
 
@@ -41,6 +45,9 @@ Xrstup rst_dv rst dvdd avdd 0 redac_level_up
 Rhold hold_src hold_in 1k
 Xholdbuf hold_dv hold_in dvdd 0 sg13g2_buf_1
 Xholdup hold_dv hold dvdd avdd 0 redac_level_up
+Rnarrow narrow_src narrow_in 1k
+Xnarrowbuf narrow_dv narrow_in dvdd 0 sg13g2_buf_1
+Xnarrowup narrow_dv narrow dvdd avdd 0 redac_level_up
 Rd d_src d_in 1k
 Xdbuf d_dv d_in dvdd 0 sg13g2_buf_1
 Xdup d_dv d dvdd avdd 0 redac_level_up
@@ -53,7 +60,7 @@ Rcmpen cmpen 0 1k
 * signal path
 Xcore en d connect ck rst chop strobe cmpen vrefh vrefl rcn hld fol ibcmp cmpout avdd 0 redac_core
 Xfol rcn fol fol ibfol avdd 0 redac_follower
-Xhold fol hld hold hold avdd 0 redac_hold
+Xhold fol hld hold narrow avdd 0 redac_hold
 Xbuf hld vout vout ibbuf avdd 0 redac_buffer
 XCL vout 0 cap_cmim w=36.5u l=36.5u
 

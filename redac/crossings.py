@@ -16,6 +16,7 @@ CROSSINGS = {
     "ff_wcs_hot": "ff, res and cap wcs, 105 C, AVDD 3.6 V, DVDD 1.32 V",
     "ss_bcs_cold": "ss, res and cap bcs, -40 C, AVDD 3.0 V, DVDD 1.08 V",
     "ss_bcs_hot": "ss, res and cap bcs, 105 C, AVDD 3.0 V, DVDD 1.08 V",
+    "ss_wcs_hot": "ss, res and cap wcs, 105 C, AVDD 3.0 V, DVDD 1.08 V",
 }
 BENCHES = {
     "rc": "driver and RC network",
