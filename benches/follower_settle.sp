@@ -17,15 +17,16 @@ Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 * and the hold stay open, so FOL can settle on the same charge of RCN for its final level.
 * Codes 0, 1023 and 0, with all sixteen digits high for code 1023. The hold also tracks during
 * the ramp and opens at 150 ns, so the hold steps up by full scale before opening 2 and down
-* before opening 3. NARROW opens the wide switch 100 ns before each opening, as the logic does.
+* before opening 3. As in the logic, the hold tracks from the rising edge that starts clock 17 and
+* NARROW opens the wide switch 100 ns before each opening.
 Vck ck_src 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Ven en_src 0 pulse({dvdd} 0 1950n 0.5n 0.5n 1199.5n 3u)
 Vconnect connect_src 0 pulse(0 {dvdd} 250n 0.5n 0.5n 1599.5n 3u)
 Vrst rst_src 0 pulse(0 {dvdd} 202n 0.5n 0.5n 99.5n 3u)
-Vhold hold_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2150n 0 2150.5n {dvdd}
-+ 4950n {dvdd} 4950.5n 0 5150n 0 5150.5n {dvdd} 7950n {dvdd} 7950.5n 0 8150n 0 8150.5n {dvdd})
-Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2050n 0 2050.5n {dvdd}
-+ 4950n {dvdd} 4950.5n 0 5050n 0 5050.5n {dvdd} 7950n {dvdd} 7950.5n 0 8050n 0 8050.5n {dvdd})
+Vhold hold_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1900n {dvdd} 1900.5n 0 2150n 0 2150.5n {dvdd}
++ 4900n {dvdd} 4900.5n 0 5150n 0 5150.5n {dvdd} 7900n {dvdd} 7900.5n 0 8150n 0 8150.5n {dvdd})
+Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1900n {dvdd} 1900.5n 0 2050n 0 2050.5n {dvdd}
++ 4900n {dvdd} 4900.5n 0 5050n 0 5050.5n {dvdd} 7900n {dvdd} 7900.5n 0 8050n 0 8050.5n {dvdd})
 Vd d_src 0 pwl(0 0 3250n 0 3250.5n {dvdd} 4950n {dvdd} 4950.5n 0)
 
 * DVDD buffers and level shifters

@@ -20,7 +20,7 @@ VCON con_src 0 pwl(0 0 350n 0 350.5n {vdd} 1950n {vdd} 1950.5n 0)
 RCON con_src connect 1k
 VRST rst_src 0 pwl(0 {vdd} 402n {vdd} 402.5n 0)
 RRST rst_src rst 1k
-VHOLD hold_src 0 pwl(0 0 250n 0 250.5n {vdd} 2050n {vdd} 2050.5n 0 2250n 0 2250.5n {vdd})
+VHOLD hold_src 0 pwl(0 0 250n 0 250.5n {vdd} 2000n {vdd} 2000.5n 0 2250n 0 2250.5n {vdd})
 RHOLD hold_src hold 1k
 RCHOP chop 0 1k
 RSTROBE strobe 0 1k

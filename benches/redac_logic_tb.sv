@@ -351,11 +351,19 @@ module redac_logic_tb;
             fail($sformatf("%s changed %.1f ns after a falling edge", name, $realtime - last_fall));
     endtask
 
+    // HOLD and NARROW fall at the rising edge that opens the end switch, and rise on a falling edge.
+    task automatic tracked(string name, logic value);
+        if (rst_n === 1'b1 && value === 1'b0 && $realtime != last_rise)
+            fail($sformatf("%s fell %.1f ns after a rising edge", name, $realtime - last_rise));
+        else if (rst_n === 1'b1 && value !== 1'b0 && $realtime != last_fall)
+            fail($sformatf("%s rose %.1f ns after a falling edge", name, $realtime - last_fall));
+    endtask
+
     always @(drive_enable) launched("drive_enable");
     always @(drive_data) launched("drive_data");
     always @(connect) launched("connect");
-    always @(hold) launched("HOLD");
-    always @(narrow) launched("NARROW");
+    always @(hold) tracked("HOLD", hold);
+    always @(narrow) tracked("NARROW", narrow);
     always @(strobe) launched("STROBE");
     always @(compare_enable) launched("CMP_EN");
 

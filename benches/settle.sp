@@ -14,18 +14,18 @@ Xbias ibfol ibbuf ibcmp avdd 0 redac_bias
 
 * frame controls at DVDD levels, frames of 2 us from 200 ns
 * Codes 0, 1023, 1023, 0, 0 and 0. All sixteen digits high stand in for code 1023,
-* because only the size of the step matters here. The hold tracks from the falling edge in
-* clock 17 to the falling edge in clock 19, and also during the ramp until 150 ns, so the two
-* steps reach VOUT at hold openings 2 and 4. NARROW opens the wide switch at the falling edge
+* because only the size of the step matters here. The hold tracks from the rising edge that
+* starts clock 17 to the falling edge in clock 19, and also during the ramp until 150 ns, so the
+* two steps reach VOUT at hold openings 2 and 4. NARROW opens the wide switch at the falling edge
 * in clock 18, as the logic does, so the sample is taken through the narrow path.
 Vck ck_src 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Ven en_src 0 pulse({dvdd} 0 1950n 0.5n 0.5n 199.5n 2u)
 Vconnect connect_src 0 pulse(0 {dvdd} 250n 0.5n 0.5n 1599.5n 2u)
 Vrst rst_src 0 pulse(0 {dvdd} 202n 0.5n 0.5n 99.5n 2u)
-Vhold hold_src 0 pulse(0 {dvdd} 150n 0.5n 0.5n 1799.5n 2u)
-Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1950n {dvdd} 1950.5n 0 2050n 0 2050.5n {dvdd}
-+ 3950n {dvdd} 3950.5n 0 4050n 0 4050.5n {dvdd} 5950n {dvdd} 5950.5n 0 6050n 0 6050.5n {dvdd}
-+ 7950n {dvdd} 7950.5n 0 8050n 0 8050.5n {dvdd} 9950n {dvdd} 9950.5n 0 10050n 0 10050.5n {dvdd})
+Vhold hold_src 0 pulse(0 {dvdd} 150n 0.5n 0.5n 1749.5n 2u)
+Vnarrow narrow_src 0 pwl(0 0 150n 0 150.5n {dvdd} 1900n {dvdd} 1900.5n 0 2050n 0 2050.5n {dvdd}
++ 3900n {dvdd} 3900.5n 0 4050n 0 4050.5n {dvdd} 5900n {dvdd} 5900.5n 0 6050n 0 6050.5n {dvdd}
++ 7900n {dvdd} 7900.5n 0 8050n 0 8050.5n {dvdd} 9900n {dvdd} 9900.5n 0 10050n 0 10050.5n {dvdd})
 Vd d_src 0 pwl(0 0 2250n 0 2250.5n {dvdd} 3950n {dvdd} 3950.5n 0
 + 4250n 0 4250.5n {dvdd} 5950n {dvdd} 5950.5n 0)
 

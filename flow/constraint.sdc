@@ -14,7 +14,10 @@ set_output_delay [expr $clk_period * 0.2] -clock clk [get_ports {decision done r
 set_input_delay 40 -clock clk -clock_fall [get_ports comparator]
 
 # The driver retimes these on the rising edge after a buffer and a level shifter of at most 20 ns.
-set_output_delay 30 -clock clk [get_ports {drive_enable drive_data connect hold narrow strobe compare_enable}]
+set_output_delay 30 -clock clk [get_ports {drive_enable drive_data connect strobe compare_enable}]
+
+# HOLD and NARROW switch the hold directly, and take the same budget from either clock edge.
+set_output_delay 30 -clock clk [get_ports {hold narrow}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -21,10 +21,10 @@ def forms(code, word):
 
 
 def controls(frames, avdd):
-    """The logic's controls for frames of digits, launched at falling edges as the logic launches them.
+    """The logic's controls for frames of digits, at the edges at which the logic launches them.
 
-    The first frame is an output frame, whose hold tracks from clock 17 to the falling edge in
-    clock 19, and the second a compare frame, whose hold keeps the first level.
+    The first frame is an output frame, whose hold tracks from the rising edge that starts clock 17
+    to the falling edge in clock 19, and the second a compare frame, whose hold keeps the first level.
     """
     enable, data, connect, reset, hold = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)], [(0.0, 1)]
     narrow = [(0.0, 1)]
@@ -40,8 +40,8 @@ def controls(frames, avdd):
             connect.append((launch, int(clock < 16)))
             enable.append((launch, int(clock < 17 or clock == CLOCKS - 1)))
         if index == 0:
-            hold += [(start + 17.5 * PERIOD, 0), (start + 19.5 * PERIOD, 1)]
-            narrow += [(start + 17.5 * PERIOD, 0), (start + 18.5 * PERIOD, 1)]
+            hold += [(start + 17 * PERIOD, 0), (start + 19.5 * PERIOD, 1)]
+            narrow += [(start + 17 * PERIOD, 0), (start + 18.5 * PERIOD, 1)]
     return "\n".join(pwl_source(name, points, avdd) for name, points in
                      (("EN", enable), ("D", data), ("CONNECT", connect), ("RST", reset), ("HOLD", hold),
                       ("NARROW", narrow)))

@@ -29,8 +29,8 @@ NAMES = ("period", "vrefl", "vrefh", "tau_high", "tau_low", "last_digit_s", "end
 
 # Frames of 10 digits are enough, because the earlier digits of a 16-digit frame weigh less than
 # q^10 at its end and only cost simulated time. A frame is a reset, the digits and three clocks with
-# the end switch open. The hold tracks for two of them, because FOL takes about 150 ns to recover
-# from the kick of the hold's switch.
+# the end switch open. As in the logic, the hold tracks from the end switch's opening to the middle
+# of the third of them, and the wide switch opens a clock before the hold.
 DIGITS = 10
 FRAME = (DIGITS + 4) * PERIOD
 CLOCK_START = 200e-9
@@ -43,7 +43,7 @@ PATTERNS = {
 }
 ORDER = tuple(PATTERNS)
 OPENING = (DIGITS + 1) * PERIOD
-TRACK = OPENING + 0.5 * PERIOD
+TRACK = OPENING
 CLOSE = OPENING + 2.5 * PERIOD
 READ = CLOSE - 0.1 * PERIOD
 HELD = 1.5 * PERIOD
@@ -105,7 +105,7 @@ def pwl_source(name, points, avdd):
 
 
 def controls(avdd):
-    """The logic's controls for the frame plan, launched at falling edges as the logic does."""
+    """The logic's controls for the frame plan, at the edges at which the logic launches them."""
     enable, data, connect, reset, hold = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)], [(0.0, 0)]
     narrow = [(0.0, 0)]
     hold.append((START - PERIOD / 2, 1))

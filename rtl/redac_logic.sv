@@ -14,8 +14,8 @@ module redac_logic (
     output logic       drive_data,
     output logic       connect,
     output logic       reset,
-    output logic       hold,
-    output logic       narrow,
+    output wire        hold,
+    output wire        narrow,
     output logic       swap,
     output logic       strobe,
     output logic       compare_enable,
@@ -42,6 +42,7 @@ module redac_logic (
     logic [WIDTH-1:0] residue;
     logic [15:0] sar_digits, drive_digits;
     logic withhold, stale;
+    logic track, opened, narrowed;
     mode_t sar_mode, drive_mode;
     logic order_used;
 
@@ -217,14 +218,31 @@ module redac_logic (
         end
     end
 
+    // hold tracking in output frames, from the rising edge that opens the end switch to the next frame
+    // Tracking starts with the end switch's opening rather than half a clock later, so the follower
+    // recovers from the hold capacitor's charge, and the buffer ends its slew, well before the opening.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            track <= 1'b0;
+        else if (count == 5'd16)
+            track <= output_frame;
+        else if (frame_end)
+            track <= 1'b0;
+    end
+
+    // The inputs of each OR come from registers on opposite clock edges, so they never move together
+    // and HOLD and NARROW carry no glitch.
+    assign hold = !track || opened;
+    assign narrow = !track || narrowed;
+
     // analog controls, launched on the falling edge for the next clock
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             drive_enable <= 1'b0;
             drive_data <= 1'b0;
             connect <= 1'b0;
-            hold <= 1'b1;
-            narrow <= 1'b1;
+            opened <= 1'b0;
+            narrowed <= 1'b0;
             strobe <= 1'b0;
             compare_enable <= 1'b0;
         end else begin
@@ -233,19 +251,11 @@ module redac_logic (
             connect <= count < 5'd16;
             strobe <= frame_end && compare_frame;
 
-            // Tracking starts half a clock after the end switch opens, so the hold capacitor
-            // never loads FOL while the last digit still charges RCN.
-            if (count == 5'd17)
-                hold <= !output_frame;
-            else if (frame_end)
-                hold <= 1'b1;
-
-            // The wide hold switch opens a clock before the hold, so the held sample is taken
-            // through the narrow path alone and carries less of the follower's noise.
-            if (count == 5'd17)
-                narrow <= !output_frame;
-            else if (count == 5'd18)
-                narrow <= 1'b1;
+            // The hold opens at the falling edge in clock 19. The wide hold switch opens a clock
+            // earlier, so the held sample is taken through the narrow path alone and carries less
+            // of the follower's noise.
+            opened <= frame_end;
+            narrowed <= count == 5'd18 || frame_end;
 
             // The preamplifier turns on and off while RCN is held in reset, so its kick settles out
             // and the hold tracks again before a held level is used.

@@ -185,7 +185,7 @@ def test_end_fit_needs_both_last_digits():
 def test_frame_plan():
     print("frame plan: digits, opening and readings inside each frame")
     assert all(len(digits) == p.DIGITS for digits in p.PATTERNS.values())
-    assert p.OPENING < p.TRACK < p.READ < p.CLOSE < p.FRAME
+    assert p.OPENING <= p.TRACK < p.READ < p.CLOSE < p.FRAME
     assert p.CLOSE - p.TRACK >= 2 * p.PERIOD
     assert p.HELD < p.TRACK
     assert p.TRACK < p.CLOSE - p.NARROW_LEAD < p.READ
