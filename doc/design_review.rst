@@ -247,7 +247,7 @@ The landing with the drawn core was read cell by cell, run from a clean clone, a
      - The model rows rested on one noise seed, and about one seed in ten gave a word that failed INL and DNL at fast_hot.
      - serious
      - The model bench searches with 8 fixed seeds and judges INL, DNL and SNDR at every word that they find, the worst printed with its word and seeds.
-     - Rows ``inl_temperature``, ``dnl`` and ``sndr`` on bench ``model``, which stored 270 and 271 at typical, 422 and 423 at slow_cold and 84 and 85 at fast_hot.
+     - Rows ``inl_temperature``, ``dnl`` and ``sndr`` on bench ``model``, which searches at 27 C and 3.3 V and stored 270 and 271, 422 and 423, and 84 and 85 with the typical, slow_cold and fast_hot process and passives.
    * - R18
      - The trim bench searched on an ideal comparator and silent blocks.
      - serious

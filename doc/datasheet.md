@@ -85,7 +85,7 @@ Each figure names where it comes from: the real-number model (parameters from bl
 | buffer loop gain at 0.25 V | 80.6 | 85.2 | 86.7 | dB | schematic | buffer_loop |
 | logic setup and hold slack, slow and fast Liberty, 5% derate | | 9.64, 0.09 | | ns | routed logic | flow |
 
-The trim and convert benches stored the words 271, 425 and 89 at typical, slow_cold and fast_hot, and the model bench's 8 seeds stored 270 or 271, 422 or 423 and 84 or 85 at each of the three offsets, all within one step of the nearest words 271, 422 and 85. The mismatch samples of |V_A - V_B| read higher than the nominal part because the kit draws each resistor's local variation about one sigma instead of zero.
+The trim and convert benches search at the corners themselves and stored the words 271, 425 and 89 at typical, slow_cold and fast_hot. The model bench searches at 27 C and 3.3 V with each corner's process and passives, and there its 8 seeds stored 270 or 271, 422 or 423 and 84 or 85 at each of the three offsets, all within one step of the nearest words 271, 422 and 85 at that point. The mismatch samples of |V_A - V_B| read higher than the nominal part because the kit draws each resistor's local variation about one sigma instead of zero.
 
 Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.17 mV rms from the follower as the hold samples it in its narrow phase, 0.18 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, all with the level in the middle of the span. The comparator's offset before the procedure's shift, the share of seeds that store the nearest word at typical and slow_cold, the last digit against single pulses, the follower's loop gain at the bottom of the span, its sampled noise on the hold_noise bench, its settling at slow_cold and the model's VOUT at slow_cold are not met, and signoff/pending gives each with its figure.
 
