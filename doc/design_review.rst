@@ -93,7 +93,7 @@ Second reading
    * - 13
      - The hold opens 250 ns after the step while the buffer may still slew, and the buffer's input device then takes charge from the floating hold capacitor.
      - serious
-     - The settle bench tracks from the falling edge in clock 17 to the falling edge in clock 19, as the frame does, counts from the start of tracking, and measures VOUT against its value when the same code repeats.
+     - The settle bench drives HOLD and NARROW as the logic does, counts from the start of tracking, and measures VOUT against its value when the same code repeats.
      - Bench ``settle`` (row ``buffer_settling``) and the tests of ``redac.loop``.
 
 Review of the first landing
@@ -133,7 +133,7 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
    * - R5
      - The hold started to track half a clock before the end switch opened, so the 2 pF hold loaded FOL while the last digit still charged RCN, in output frames only.
      - serious
-     - The logic launches HOLD at the falling edge in clock 17, 50 ns after the end switch opens.
+     - The hold starts to track at the rising edge that opens the end switch, never before it (R27).
      - ``rtl/redac_logic.sv``. The benches ``follower_settle``, ``settle``, ``rc`` and ``end_charge`` use the same timing.
    * - R6
      - Block budgets missed at the corners: the follower's and the buffer's loop gain, the end switch's resistance change and the nonlinear capacitance on RCN.
@@ -346,3 +346,8 @@ The drawn comparator's offset was measured over mismatch samples and found to be
      - minor
      - A ptap ring tied to VSS by its own wire surrounds the comparator, and the loads and capacitors sit between substrate ties.
      - DRC and LVS of the drawn core in ``signoff/redac_core.toml``.
+   * - R27
+     - After a full-scale step the held level missed the step-free level by 1.1 LSB at slow_cold, because tracking began half a clock after the end switch opened.
+     - serious
+     - Tracking starts at the end switch's opening.
+     - Row ``buffer_settling``, NARROW driven.

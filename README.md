@@ -68,7 +68,7 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 59bc1a1
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. DRC runs the kit's KLayout deck without its antenna rules, and its density rules only on cells marked as finished tiles, which the core is not. The core measures 126.2 by 443.2 um (doc/redac_core_layout.png). Its comparator is drawn by hand with mirrored latch halves inside a guard ring, and the extraction holds no capacitance between the nets that switch at a decision and the comparator's inputs.
 
-The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.99, 57.82 and 59.89 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. The crossings were not run again with the changed follower, hold, buffer and comparator.
+The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.99, 57.82 and 59.89 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. At commit 479a0d4 the settle and follower_settle benches were run again at every crossing, and at an added one, ss with passives wcs at 105 C and 3.0 V, where the other benches have not been run. The other crossings were not run again with the changed follower, hold, buffer and comparator.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
@@ -120,11 +120,11 @@ Other targets are `make gds` (draws the core into `build/layout/redac_core.gds` 
 |---|---|---|---|---|---|
 | 0 | VREFL | open | on | holds | CHOP and ORDER may change |
 | 1 to 16 | digit k-1 | closed | off | holds | idle |
-| 17 | last digit | open | off | tracks in output frames from the falling edge in 17 | idle |
+| 17 | last digit | open | off | tracks in output frames from the rising edge that starts 17 | idle |
 | 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge in 18 (NARROW high) | idle |
 | 19 | open | open | off | opens at the falling edge in 19 | strobed at the falling edge in 19 in compare frames |
 
-A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD is launched on the falling edge in clock 17, half a clock after the end switch opens, so the hold capacitor never loads FOL while the last digit charges RCN. NARROW opens the hold's wide switch a clock later, so the sample is taken through the narrow path, whose 10 kOhm of rppd narrows the band of the follower's noise that the hold passes. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form of the CODE sampled at its own start, and the comparator is strobed between the held and the live level in the frame that drives it. The trim procedure uses a live code that differs from the held one to take the comparator's offset off.
+A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1, and held on VOUT from the middle of clock 19 of frame n+1, so the latency is two frames. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge comes from one register. HOLD and NARROW fall at the rising edge that starts clock 17, together with the end switch's opening, so the hold capacitor never loads FOL while the last digit charges RCN, and the follower and the buffer have 150 ns to recover from the hold capacitor's charge through the wide switch. NARROW opens the wide switch at the falling edge in clock 18, so the sample is taken through the narrow path, whose 10 kOhm of rppd narrows the band of the follower's noise that the hold passes. HOLD and NARROW are not retimed by the driver, and they are the only controls that the logic changes on both clock edges. In a calibration cycle, the first frame converts one form of CODE and holds it, and the second converts the other form of the CODE sampled at its own start, and the comparator is strobed between the held and the live level in the frame that drives it. The trim procedure uses a live code that differs from the held one to take the comparator's offset off.
 
 ## Files
 

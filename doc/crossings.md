@@ -11,6 +11,7 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | ff_wcs_hot | ff, res and cap wcs, 105 C, AVDD 3.6 V, DVDD 1.32 V |
 | ss_bcs_cold | ss, res and cap bcs, -40 C, AVDD 3.0 V, DVDD 1.08 V |
 | ss_bcs_hot | ss, res and cap bcs, 105 C, AVDD 3.0 V, DVDD 1.08 V |
+| ss_wcs_hot | ss, res and cap wcs, 105 C, AVDD 3.0 V, DVDD 1.08 V |
 
 | block | bench | crossing | row | figure | limit | status | commit |
 |---|---|---|---|---|---|---|---|
@@ -74,10 +75,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | follower | follower_loop | ss_bcs_cold | follower_loop_gain | 74.633 | at least 80 | missed on the schematic | baff226 |
 | follower | follower_loop | ss_bcs_hot | follower_stability | 65.7132 | at least 60 | met on the schematic | baff226 |
 | follower | follower_loop | ss_bcs_hot | follower_loop_gain | 66.2942 | at least 80 | missed on the schematic | baff226 |
-| follower and hold | follower_settle | ff_hot_low | follower_settling | 0.0478 | at most 0.1 | met on the schematic | baff226 |
-| follower and hold | follower_settle | ff_wcs_cold | follower_settling | 0.1338 | at most 0.1 | missed on the schematic | baff226 |
-| follower and hold | follower_settle | ff_wcs_hot | follower_settling | 0.1783 | at most 0.1 | missed on the schematic | baff226 |
-| follower and hold | follower_settle | ss_bcs_hot | follower_settling | 0.0061 | at most 0.1 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_cold_low | buffer_stability | 71.1626 | at least 60 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_cold_low | buffer_loop_gain | 84.341 | at least 80 | met on the schematic | baff226 |
 | buffer | buffer_loop | ff_hot_low | buffer_stability | 72.912 | at least 60 | met on the schematic | baff226 |
@@ -90,12 +87,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | buffer | buffer_loop | ss_bcs_cold | buffer_loop_gain | 83.4559 | at least 80 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_bcs_hot | buffer_stability | 71.0906 | at least 60 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_bcs_hot | buffer_loop_gain | 72.0568 | at least 80 | missed on the schematic | baff226 |
-| hold and buffer | settle | ss_cold_low | buffer_settling | 254.5498 | at most 1000 | met on the schematic | baff226 |
-| hold and buffer | settle | ff_hot_low | buffer_settling | 250.7127 | at most 1000 | met on the schematic | baff226 |
-| hold and buffer | settle | ff_wcs_cold | buffer_settling | 313.5794 | at most 1000 | met on the schematic | baff226 |
-| hold and buffer | settle | ff_wcs_hot | buffer_settling | 307.1447 | at most 1000 | met on the schematic | baff226 |
-| hold and buffer | settle | ss_bcs_cold | buffer_settling | 208.7807 | at most 1000 | met on the schematic | baff226 |
-| hold and buffer | settle | ss_bcs_hot | buffer_settling | 198.7796 | at most 1000 | met on the schematic | baff226 |
 | hold | hold | ff_hot_low | hold_pedestal | 0.112 | at most 0.5 | met on the schematic | baff226 |
 | hold | hold | ff_hot_low | hold_pedestal_change | 0.1082 | at most 0.098 | missed on the schematic | baff226 |
 | hold | hold | ff_hot_low | hold_droop | 0.057 | at most 0.098 | met on the schematic | baff226 |
@@ -130,5 +121,17 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | hold | hold | ss_cold_low | hold_pedestal_change | 0.0505 | at most 0.098 | met on the schematic | 425aabc |
 | hold | hold | ss_cold_low | hold_droop | 0.003 | at most 0.098 | met on the schematic | 425aabc |
 | hold | hold | ss_bcs_cold | (none) |  |  | failed: Not a sign-off. Schematic of redac_bias, redac_follower, sg13g2_buf_1, redac_level_up, redac_hold and 1 more; runs in build/signoff/redac_crossings.sim.hold/spec | 425aabc |
-| follower and hold | follower_settle | ss_cold_low | follower_settling | 0.1395 | at most 0.1 | missed on the schematic | 425aabc |
-| follower and hold | follower_settle | ss_bcs_cold | follower_settling | 0.0024 | at most 0.1 | met on the schematic | 425aabc |
+| hold and buffer | settle | ss_cold_low | buffer_settling | 285.2031 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ff_hot_low | buffer_settling | 270.6591 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ff_wcs_cold | buffer_settling | 345.5442 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ff_wcs_hot | buffer_settling | 306.1317 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ss_bcs_cold | buffer_settling | 241.7924 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ss_bcs_hot | buffer_settling | 229.3049 | at most 1000 | met on the schematic | 479a0d4 |
+| hold and buffer | settle | ss_wcs_hot | buffer_settling | 308.269 | at most 1000 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ss_cold_low | follower_settling | 0.0057 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ff_hot_low | follower_settling | 0.01 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ff_wcs_cold | follower_settling | 0.0422 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ff_wcs_hot | follower_settling | 0.0089 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ss_bcs_cold | follower_settling | 0.0045 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ss_bcs_hot | follower_settling | 0.0019 | at most 0.1 | met on the schematic | 479a0d4 |
+| follower and hold | follower_settle | ss_wcs_hot | follower_settling | 0.0082 | at most 0.1 | met on the schematic | 479a0d4 |

@@ -28,13 +28,13 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Timing
 
-A frame is 20 clocks. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge and the opening of the end switch come from one register.
+A frame is 20 clocks. The logic launches the driver's controls on the falling clock edge and the driver retimes them on the rising edge at AVDD, so every digit edge and the opening of the end switch come from one register. The hold starts to track at the edge that opens the end switch.
 
 | clock | driver | end switch | RC reset | hold | comparator |
 |---|---|---|---|---|---|
 | 0 | VREFL | open | on | holds | CHOP and ORDER may change |
 | 1 to 16 | digit k-1 | closed | off | holds | idle |
-| 17 | last digit | open | off | tracks in output frames, from the falling edge | idle |
+| 17 | last digit | open | off | tracks in output frames, from the rising edge | idle |
 | 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge | idle |
 | 19 | open | open | off | opens at the falling edge | strobed at the falling edge in compare frames |
 
