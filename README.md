@@ -22,29 +22,29 @@ The analog path runs from AVDD of 3.0 to 3.6 V on sg13_hv devices, the logic fro
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 59bc1a1 (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). Its bench figures repeat those of the run at commit 42e8a1a, which stopped at slow_cold on a log line that ngspice's notes had broken and on the follower loop's operating point, both mended in 59bc1a1. In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
+Every figure below comes from the clean-clone run of `.ci/run` at commit cc512d3 (`signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml`, empty HOME). In `signoff/redac.toml` the drawn core (driver, RC network and comparator) is simulated from its extracted netlist and the follower, hold, buffer, bias and level shifters from their schematics, so "extracted core" below means that mix. Rows marked "model" come from the real-number model with parameters from block simulations of the same netlists at the bench's corner. "Worst" is over the corners typical, slow_cold and fast_hot unless one corner is named.
 
 | row | limit | worst | bench | source | status |
 |---|---|---|---|---|---|
 | tau_drift (redac_core.toml), -40 to 105 C, 3.0 and 3.6 V | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core alone | met |
 | tau_drift (redac.toml) | at most 0.8% | 0.480% (fast_hot, 3.0 V) | rc | extracted core | met |
-| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 0.814 mV (fast_hot); 0.452 and 0.634 mV at typical and slow_cold | trim | extracted core | met |
-| model_agreement | at most 0.5 LSB | 0.189 LSB (slow_cold) | trim | model against extracted core | met |
-| inl_temperature | at most 3 LSB | 2.54 LSB (slow_cold) | model | model, worst of the words of 8 seeds | met |
+| va_vb, 8 mismatch samples a corner | at most 0.98 mV | 0.807 mV (fast_hot); 0.467 and 0.665 mV at typical and slow_cold | trim | extracted core | met |
+| model_agreement | at most 0.5 LSB | 0.131 LSB (slow_cold) | trim | model against extracted core | met |
+| inl_temperature | at most 3 LSB | 2.55 LSB (slow_cold) | model | model, worst of the words of 8 seeds | met |
 | dnl, 27 C, 3.0 to 3.6 V | at most 0.9 LSB | 0.612 LSB (typical) | model | model, worst of the words of 8 seeds | met |
-| sndr, 5.0 kHz, 27 C | at least 56 dB | 56.75 dB (slow_cold); 57.55 and 58.01 dB at typical and fast_hot | model | model, worst of the words of 8 seeds | met |
-| inl_temperature_stretch | at most 1 LSB | 2.54 LSB | model | model | stretch, missed |
-| dnl_temperature_stretch | at most 0.9 LSB | 2.78 LSB (fast_hot) | model | model | stretch, missed |
-| buffer_settling | at most 1000 ns | 356 ns (slow_cold) | settle | extracted core | met |
-| power, typical, comparator idle | at most 450 uW | 388.8 uW, of which the logic 61.8 uW | power | extracted core and routed logic | met |
-| function_typical | at most 2 LSB | 0.73 LSB | convert | extracted core | met |
+| sndr, 5.0 kHz, 27 C | at least 56 dB | 56.78 dB (slow_cold); 57.54 and 57.99 dB at typical and fast_hot | model | model, worst of the words of 8 seeds | met |
+| inl_temperature_stretch | at most 1 LSB | 2.55 LSB | model | model | stretch, missed |
+| dnl_temperature_stretch | at most 0.9 LSB | 2.77 LSB (fast_hot) | model | model | stretch, missed |
+| buffer_settling, after full-scale steps both ways, NARROW driven as the logic drives it | at most 1000 ns | 344 ns (slow_cold); 272 and 223 ns at typical and fast_hot | settle | extracted core | met |
+| power, typical, comparator idle | at most 450 uW | 389.7 uW, of which the logic 62.7 uW | power | extracted core and routed logic | met |
+| function_typical | at most 2 LSB | 0.70 LSB | convert | extracted core | met |
 | function | at most 3 LSB | 1.13 LSB (slow_cold) | convert | extracted core | met |
 | function_decisions | 0 errors | 0 | convert | extracted core | met |
 | follower_stability | at least 60 degrees | 62.2 degrees (fast_hot) | follower_loop | extracted comparator | met |
 | buffer_stability | at least 60 degrees | 64.1 degrees (fast_hot) | buffer_loop | schematic | met |
 | bias_startup | at most 10 us | 0.21 us | startup | schematic | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | RTL with the model | met |
-| flow_setup, flow_hold, flow_routing | slack at least 0, no violation | 9.64 ns, 0.09 ns, 0 | flow | routed logic | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, no violation | 9.66 ns, 0.08 ns, 0 | flow | routed logic | met |
 | end_charge (project) | at most 0.3 mV | 0.065 mV (slow_cold) | end_charge | extracted core | met |
 | last_digit (project) | at most 50 ps | 164 ps (fast_hot) | end_charge | extracted core | open: single-pulse reference |
 | rcn_nonlinear_cap (project) | at most 0.5% | 0.481% (fast_hot) | rcn_cap | schematic of the RC network | met |
@@ -53,29 +53,29 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 59bc1a1
 | comparator_offset_raw (project), before chopping, 3 sigma about the mean | within 5 mV | 14.0 mV (typical) | comparator_offset | extracted core | open |
 | comparator_offset_nominal (project), no mismatch | within 5 mV | 0.22 mV (fast_hot) | comparator_offset | extracted core | stretch, met |
 | search_word (project), stored word from the nearest word | at most 1 step | 1 step | model | model | met |
-| search_nearest (project), share of 8 seeds on the nearest word | at least 0.6 | 0.5 (typical and slow_cold); 0.875 at fast_hot | model | model | open |
+| search_nearest (project), share of 8 seeds on the nearest word | at least 0.6 | 0.5 (typical); 0.625 and 0.875 at slow_cold and fast_hot | model | model | open |
 | comparator_decision (project) | at most 30 ns | 2.39 ns (slow_cold) | comparator | extracted core | met |
 | comparator_kickback (project) | at most 0.1 mV | 0.0153 mV (fast_hot) | comparator | extracted core | met |
 | comparator_overdrive (project) | 0 errors | 0 | comparator | extracted core | met |
 | level_delay (project) | at most 20 ns | 1.03 ns (slow_cold) | levels | schematic | met |
-| follower_settling (project) | at most 0.1 mV | 0.114 mV (slow_cold) | follower_settle | extracted core | open |
+| follower_settling (project) | at most 0.1 mV | 0.039 mV (slow_cold) | follower_settle | extracted core | met |
 | follower_noise (project), sampled in the narrow phase | at most 0.18 mV | 0.225 mV (fast_hot); 0.191 and 0.163 mV at typical and slow_cold | hold_noise | schematic | open |
 | follower_loop_gain (project) | at least 80 dB | 65.8 dB (fast_hot, 0.2 V) | follower_loop | schematic | open |
 | buffer_loop_gain (project) | at least 80 dB | 80.6 dB (fast_hot, 0.25 V) | buffer_loop | schematic | met |
 | buffer_line (project), VOUT - HLD from the line over 0.24 to 1.25 V | at most 0.1 mV | 0.038 mV (fast_hot) | buffer_line | schematic | met |
-| model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.530 LSB (slow_cold, code 1023); 0.228 and 0.337 LSB at typical and fast_hot | convert | model against extracted core | open |
+| model_vout (project), model against transistors at the converted codes | at most 0.5 LSB | 0.359 LSB (fast_hot); 0.329 and 0.267 LSB at typical and slow_cold | convert | model against extracted core | met |
 | hold_pedestal, hold_pedestal_change, hold_droop (project) | 0.5, 0.098, 0.098 mV | 0.372, 0.078, 0.049 mV | hold | schematic | met |
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. DRC runs the kit's KLayout deck without its antenna rules, and its density rules only on cells marked as finished tiles, which the core is not. The core measures 126.2 by 443.2 um (doc/redac_core_layout.png). Its comparator is drawn by hand with mirrored latch halves inside a guard ring, and the extraction holds no capacitance between the nets that switch at a decision and the comparator's inputs.
 
-The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.99, 57.82 and 59.89 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. At commit 479a0d4 the settle and follower_settle benches were run again at every crossing, and at an added one, ss with passives wcs at 105 C and 3.0 V, where the other benches have not been run. The other crossings were not run again with the changed follower, hold, buffer and comparator.
+The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.97, 57.86 and 59.85 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. At commit 479a0d4 the settle and follower_settle benches were run again at every crossing, and at an added one, ss with passives wcs at 105 C and 3.0 V, where the other benches have not been run. The other crossings were not run again with the changed follower, hold, buffer and comparator.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|
-| one trim run | 159 to 299 s of one core | the clean-clone run at commit 59bc1a1, 27 runs |
-| one convert run, whole macro | 885 to 950 s of one core | the clean-clone run at commit 59bc1a1, three corners |
-| one model run, nine points and 24 searches | 1195 to 1298 s of CPU, in three processes for the points | the clean-clone run at commit 59bc1a1, three corners |
-| `.ci/run` on a clean clone, 8 cores | 85 minutes (5090 s), over the 30 aimed at, with two benches run beside it for about 35 minutes | commit 59bc1a1 |
+| one trim run | 143 to 275 s of one core | the clean-clone run at commit cc512d3, 27 runs |
+| one convert run, whole macro | 833 to 912 s of one core | the clean-clone run at commit cc512d3, three corners |
+| one model run, nine points and 24 searches | 1148 to 1219 s of CPU, in three processes for the points | the clean-clone run at commit cc512d3, three corners |
+| `.ci/run` on a clean clone, 8 cores | 77 minutes (4629 s), over the 30 aimed at | commit cc512d3 |
 
 ## Sign-off
 

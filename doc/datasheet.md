@@ -38,7 +38,7 @@ A frame is 20 clocks. The logic launches the driver's controls on the falling cl
 | 18 | open | open | off | tracks in output frames, through the narrow path alone from the falling edge | idle |
 | 19 | open | open | off | opens at the falling edge | strobed at the falling edge in compare frames |
 
-A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1 and held on VOUT from the middle of clock 19 of frame n+1. The latency is therefore two frames, and VOUT is settled to 0.5 LSB within 1 us of that point.
+A code sampled at the start of frame n is converted to digits during frame n, driven in frame n+1 and held on VOUT from the middle of clock 19 of frame n+1. The latency is therefore two frames. After a full-scale step in either direction VOUT comes within 0.5 LSB of the level that the same code gives with no step within 1 us of the start of tracking, and within 350 ns at the three corners, about 100 ns after the hold opens.
 
 READY falls in the clock in which TRIM differs from the word of the table in use, and rises again when the new table is built, 15 clocks later. A frame that starts without a valid table is driven at VREFL and never starts a calibration cycle, so a compare is never made with two tables. Wait for READY after you change TRIM.
 
@@ -52,46 +52,46 @@ For each trial word the procedure chooses the held code from B to B+31 whose two
 
 ## Electrical characteristics
 
-Each figure names where it comes from: the real-number model (parameters from block simulations at the bench's corner), the extracted core (the drawn driver, RC network and comparator extracted, the other blocks from their schematics), or a schematic. All come from the clean-clone sign-off run at commit 59bc1a1 (`signoff run signoff/redac.toml` and `signoff/redac_core.toml`). Minimum and maximum are over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C, passives bcs), and typical is the typical corner. The model's figures are the worst over the words that the trim search stores for 8 noise seeds.
+Each figure names where it comes from: the real-number model (parameters from block simulations at the bench's corner), the extracted core (the drawn driver, RC network and comparator extracted, the other blocks from their schematics), or a schematic. All come from the clean-clone sign-off run at commit cc512d3 (`signoff run signoff/redac.toml` and `signoff/redac_core.toml`). Minimum and maximum are over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C, passives bcs), and typical is the typical corner. The model's figures are the worst over the words that the trim search stores for 8 noise seeds.
 
 | parameter | min | typical | max | unit | source | bench |
 |---|---|---|---|---|---|---|
 | resolution | | 10 | | bits | | |
 | output range, VREFL to VREFH | 0.25 | | 1.25 | V | | |
 | update rate at a 10 MHz clock | | 500 | | kS/s | | |
-| INL after trim at 27 C, endpoint fit, worst over -40 to 105 C and 3.0 to 3.6 V | 1.99 | 1.99 | 2.54 | LSB | model | model |
+| INL after trim at 27 C, endpoint fit, worst over -40 to 105 C and 3.0 to 3.6 V | 1.99 | 1.99 | 2.55 | LSB | model | model |
 | DNL after trim at 27 C, worst over 3.0 to 3.6 V | 0.38 | 0.61 | 0.61 | LSB | model | model |
-| DNL with the 27 C word held, worst over -40 to 105 C | 1.24 | 1.56 | 2.78 | LSB | model | model |
-| SNDR, full-scale 5.0 kHz sine, trimmed at 27 C | 56.7 | 57.6 | 58.0 | dB | model | model |
-| SNDR without noise, quantisation included | 57.8 | 59.0 | 59.9 | dB | model | model |
-| code error of the whole circuit against the endpoint line (codes 0, 300, 308, 1023 and a trim pair) | 0.35 | 0.73 | 1.13 | LSB | extracted core | convert |
-| model's VOUT against the transistors' at those codes | 0.23 | 0.23 | 0.53 | LSB | model and extracted core | convert |
+| DNL with the 27 C word held, worst over -40 to 105 C | 1.25 | 1.56 | 2.77 | LSB | model | model |
+| SNDR, full-scale 5.0 kHz sine, trimmed at 27 C | 56.8 | 57.5 | 58.0 | dB | model | model |
+| SNDR without noise, quantisation included | 57.9 | 59.0 | 59.9 | dB | model | model |
+| code error of the whole circuit against the endpoint line (codes 0, 300, 308, 1023 and a trim pair) | 0.32 | 0.70 | 1.13 | LSB | extracted core | convert |
+| model's VOUT against the transistors' at those codes | 0.27 | 0.33 | 0.36 | LSB | model and extracted core | convert |
 | VOUT - HLD from the straight line through its ends, 0.24 to 1.25 V, 3.0 to 3.6 V | 0.005 | 0.010 | 0.038 | mV | schematic | buffer_line |
 | change of tau from 27 C over -40 to 105 C, 3.0 and 3.6 V | 0.29 | 0.29 | 0.48 | % | extracted core alone | rc |
-| \|V_A - V_B\| at the searched word, nominal part | 0.022 | 0.29 | 0.29 | mV | extracted core | trim |
-| \|V_A - V_B\| at the searched word, 8 mismatch samples | 0.024 | | 0.81 | mV | extracted core | trim |
-| model against transistors at the trim codes | 0.09 | 0.14 | 0.19 | LSB | model and extracted core | trim |
-| settling within 0.5 LSB of a full-scale step into 2 pF, from the start of tracking | 217 | 267 | 356 | ns | extracted core | settle |
+| \|V_A - V_B\| at the searched word, nominal part | 0.029 | 0.28 | 0.28 | mV | extracted core | trim |
+| \|V_A - V_B\| at the searched word, 8 mismatch samples | 0.057 | | 0.81 | mV | extracted core | trim |
+| model against transistors at the trim codes | 0.09 | 0.13 | 0.13 | LSB | model and extracted core | trim |
+| settling within 0.5 LSB of a full-scale step into 2 pF, from the start of tracking | 223 | 272 | 344 | ns | extracted core | settle |
 | noise of a held sample at VOUT, 27 C and 3.3 V (estimate) | 0.24 | 0.25 | 0.26 | mV rms | schematic | model |
-| power from AVDD and DVDD, comparator idle | | 388.8 | | uW | extracted core, routed logic from OpenSTA | power |
-| routed logic power at 10 MHz | | 61.8 | | uW | routed logic, OpenSTA | flow |
+| power from AVDD and DVDD, comparator idle | | 389.7 | | uW | extracted core, routed logic from OpenSTA | power |
+| routed logic power at 10 MHz | | 62.7 | | uW | routed logic, OpenSTA | flow |
 | bias start-up after AVDD reaches 90%, 10 us and 1 ms ramps | 0.21 | 0.21 | 0.21 | us | schematic | startup |
 | comparator decision time | 2.13 | 2.19 | 2.39 | ns | extracted core | comparator |
 | comparator offset before chopping, 3 sigma about the mean, 8 samples | | 14.0 | | mV | extracted core | comparator_offset |
 | comparator offset left after the trim procedure's shift, offset 16 mV either side of nominal | 0.64 | 0.92 | 0.92 | mV | model | model |
 | kickback onto the held input while STROBE is high | 0.013 | 0.014 | 0.015 | mV | extracted core | comparator |
-| follower phase margin | 62.2 | 64.4 | 66.8 | degrees | extracted comparator | follower_loop |
+| follower phase margin | 62.3 | 64.5 | 66.9 | degrees | extracted comparator | follower_loop |
 | buffer phase margin into 2 pF | 64.1 | 67.1 | 68.8 | degrees | schematic | buffer_loop |
 | buffer loop gain at 0.25 V | 80.6 | 85.2 | 86.7 | dB | schematic | buffer_loop |
-| logic setup and hold slack, slow and fast Liberty, 5% derate | | 9.64, 0.09 | | ns | routed logic | flow |
+| logic setup and hold slack, slow and fast Liberty, 5% derate | | 9.66, 0.08 | | ns | routed logic | flow |
 
 The trim and convert benches search at the corners themselves and stored the words 271, 425 and 89 at typical, slow_cold and fast_hot. The model bench searches at 27 C and 3.3 V with each corner's process and passives, and there its 8 seeds stored 270 or 271, 422 or 423 and 84 or 85 at each of the three offsets, all within one step of the nearest words 271, 422 and 85 at that point. The mismatch samples of |V_A - V_B| read higher than the nominal part because the kit draws each resistor's local variation about one sigma instead of zero.
 
-Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.17 mV rms from the follower as the hold samples it in its narrow phase, 0.18 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, all with the level in the middle of the span. The comparator's offset before the procedure's shift, the share of seeds that store the nearest word at typical and slow_cold, the last digit against single pulses, the follower's loop gain at the bottom of the span, its sampled noise on the hold_noise bench, its settling at slow_cold and the model's VOUT at slow_cold are not met, and signoff/pending gives each with its figure.
+Noise figures are estimates from .noise at a static operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. At typical, 27 C and 3.3 V the model takes 31 uV rms on RCN, 0.17 mV rms from the follower as the hold samples it in its narrow phase, 0.18 mV rms from the buffer at VOUT and 69 uV rms at the comparator's input, all with the level in the middle of the span. The comparator's offset before the procedure's shift, the share of seeds that store the nearest word at typical, the last digit against single pulses, the follower's loop gain at the bottom of the span and its sampled noise on the hold_noise bench are not met, and signoff/pending gives each with its figure.
 
 ## Curves
 
-The curves are drawn by `python3 -m redac.plots` (`make datasheet`) from the run folders of the model bench and of the rc bench on the extracted core, here those of the clean-clone run at commit 59bc1a1. The model's curves show the word of its first noise seed.
+The curves are drawn by `python3 -m redac.plots` (`make datasheet`) from the run folders of the model bench and of the rc bench on the extracted core, here those of the clean-clone run at commit cc512d3. The model's curves show the word of its first noise seed.
 
 ![Transfer function](transfer.png)
 

@@ -20,3 +20,5 @@ The clean-clone run at commit 0a469c1 took 2989 s for the tests and signoff (50 
 ## After the offset measurement in the search
 
 The clean-clone run at commit 59bc1a1 took 5090 s, with two benches run beside it for about 35 minutes. Its spec phase took 3507 s and the fault check 1347 s. The search now measures the comparator's offset first (246 calibration cycles instead of 144), and the model bench judges it with the offset at three values for 8 seeds, 24 searches where there were 8. The model bench took 1195 to 1298 s of CPU a corner, and the planted follower fault, which runs the model bench again at each corner, grew with it. The searches still run one after another in each model run.
+
+The clean-clone run at commit cc512d3, with nothing run beside it, took 4611 s for the tests and signoff and 4629 s in all. Its spec phase took 3274 s and the fault check 1160 s.
