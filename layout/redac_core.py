@@ -5,7 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("error: PDK_ROOT is not set, so the kit's PCells cannot be found")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402

@@ -2,6 +2,7 @@
 
 import os
 import struct
+import subprocess
 import sys
 import zlib
 from pathlib import Path
@@ -11,7 +12,9 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "build/layout/redac_core.gds"
 PICTURE = ROOT / "doc/redac_core_layout.png"
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("error: PDK_ROOT is not set, so the kit's layer colours cannot be found")
+LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 LONGEST = 1600       # pixels along the layout's longer side
 
 # the marker and text layers hide the devices, so leave them out
@@ -46,7 +49,9 @@ def main():
     scale = LONGEST / max(box.width(), box.height())
     view.save_image(str(PICTURE), int(box.width() * scale), int(box.height() * scale))
 
-    sign(PICTURE, "Software", "layout/render.py, from build/layout/redac_core.gds of layout/redac_core.py")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=False).stdout.strip() or "unknown"
+    sign(PICTURE, "Software", f"layout/render.py, from build/layout/redac_core.gds of layout/redac_core.py at commit {commit}")
     print(f"wrote {PICTURE.relative_to(ROOT)} ({PICTURE.stat().st_size // 1024} kB)")
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ TRIM_POINT = "27c_3v3"
 TEMPERATURES = (-40, 27, 105)
 SUPPLIES = ("3v0", "3v3", "3v6")
 SIZE = (6.0, 3.4)
+RUN = "run at an unnamed commit"
 TAU_LINE = re.compile(r"^(-?\d+) C: tau ([\d.]+) ns rising, ([\d.]+) ns falling$", re.MULTILINE)
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+\d.eE]+|inf|nan)$", re.MULTILINE)
 
@@ -58,13 +60,13 @@ def read_tau(path):
 
 
 def save(figure, path, source):
-    """Write a small PNG that names its generator and the run it was drawn from."""
+    """Write a small PNG that names its generator, the run folder it was drawn from and that run's commit."""
     figure.tight_layout()
     source = Path(source).resolve()
     if source.is_relative_to(ROOT):
         source = source.relative_to(ROOT)
     figure.savefig(path, dpi=100, metadata={"Software": "python3 -m redac.plots (make datasheet)",
-                                            "Source": str(source)})
+                                            "Source": f"{source}, {RUN}"})
     print(f"wrote {path.relative_to(ROOT)}", flush=True)
 
 
@@ -167,7 +169,18 @@ def main(argv=None):
     parser.add_argument("--core", type=Path, default=ROOT / "build/signoff/redac_core/spec/rc",
                         help="run folders of the rc bench on the extracted core")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--run", help="the run that left the folders, for example 'clean-clone run at commit"
+                        " abc1234'; by default the checkout's own commit")
     args = parser.parse_args(argv)
+
+    # name the run in every picture
+    global RUN
+    if args.run:
+        RUN = args.run
+    else:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=False).stdout.strip()
+        RUN = f"run at commit {head or 'unknown'}"
 
     import matplotlib
     matplotlib.use("Agg")
