@@ -219,8 +219,8 @@ module redac_logic (
     end
 
     // hold tracking in output frames, from the rising edge that opens the end switch to the next frame
-    // Tracking starts with the end switch's opening rather than half a clock later, so the follower
-    // recovers from the hold capacitor's charge, and the buffer ends its slew, well before the opening.
+    // Tracking starts with the end switch's opening, so the follower recovers from the hold capacitor's
+    // charge, and the buffer ends its slew, well before the hold opens.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             track <= 1'b0;
