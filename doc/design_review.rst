@@ -123,7 +123,7 @@ The first landing was read cell by cell and bench by bench, run from a clean clo
    * - R3
      - The CI budget could not hold with the runs above.
      - serious
-     - R1 and R2. The trim bench took 151 to 212 s and the convert bench 426 to 480 s of one core at the three corners on the schematic core, and 179 to 226 s and 548 to 580 s on the extracted core. A clean-clone run still took 38 minutes, because the comparator bench on the extracted core ends last, so the CI time stays open. With the rc bench at seven temperatures, the model bench's nine points in three processes and the comparator's rows started first, the clean-clone run at commit 425aabc took 36 minutes (2162 s), of which the power bench's own routing of the logic adds about 700 s of CPU time.
+     - R1 and R2. The trim bench took 151 to 212 s and the convert bench 426 to 480 s of one core at the three corners on the schematic core, and 179 to 226 s and 548 to 580 s on the extracted core. A clean-clone run still took 38 minutes, because the comparator bench on the extracted core ends last, so the CI time stays open. The searches that every trim sample, the convert bench and the model bench now run make it longer still: the clean-clone run at commit cc512d3 took 77 minutes (4629 s), with trim runs of 143 to 275 s and convert runs of 833 to 912 s.
      - ``cpu_s`` in each command's log, and the CI time in the README (pending row ``ci_runtime``).
    * - R4
      - FOL was 0.59 mV from its final level 250 ns after the end switch opened at slow_cold, slew-limited at 3.5 V/us.
@@ -187,7 +187,7 @@ Review of the plan for corners, layout, model and logic
      - One word per corner leaves va_vb to the tau mismatch, about 0.3% (1 sigma) in the first network.
      - serious
      - The trim bench searches one word per corner on the model with the nominal part's parameters and checks it on all 8 samples, and the network is sized for 0.068% (R7).
-     - Bench ``trim`` (row ``va_vb``). The kit draws each resistor's mismatch about one sigma off zero, so the samples sit higher than the nominal part, but with the nearest word the worst sample reads 0.63 to 0.84 mV at the three corners and the row holds (clean-clone run at commit 0a469c1).
+     - Bench ``trim`` (row ``va_vb``). The kit draws each resistor's mismatch about one sigma off zero, so the samples sit higher than the nominal part, but with the nearest word the worst sample reads 0.47 to 0.81 mV at the three corners and the row holds (clean-clone run at commit cc512d3).
    * - 15
      - A model fitted to the run it is compared with agrees by construction.
      - serious
@@ -202,7 +202,7 @@ Review of the plan for corners, layout, model and logic
      - A fault in a drawn child's schematic fails LVS, which is a crash and no catch.
      - minor
      - The fault that moves a model figure patches a block still simulated from its schematic: the follower's tail device typed at a tenth of its width.
-     - The ``[[fault]]`` on row ``inl_temperature``. With the fault, the fault check's model bench gave INL 14.9 and 418.7 LSB at typical and slow_cold (the clean-clone run at commit a77aed1, after the stage curves were ordered by their inputs so that a follower stuck above the bottom still gives a figure).
+     - The ``[[fault]]`` on row ``inl_temperature``. With the fault, the fault check's model bench gave INL 15.1 and 418.6 LSB at typical and slow_cold (the clean-clone run at commit cc512d3); the stage curves are ordered by their inputs, so a follower stuck above the bottom still gives a figure.
    * - 18
      - The 4-minute trim run was proven on a shorter bench.
      - minor
@@ -232,7 +232,7 @@ The landing with the drawn core was read cell by cell, run from a clean clone, a
      - The buffer's input pair left saturation below about 0.4 V at fast_hot, so VOUT - HLD bent by up to 1.66 mV from the line through its ends.
      - serious
      - The pair's wells are tied to AVDD, which keeps it saturated down to 0.24 V at no extra current. The output NMOS is wider for loop gain at 0.25 V, and the bias devices are longer for noise.
-     - Project row ``buffer_line`` on bench ``buffer_line`` (VOUT - HLD from the line over 0.24 to 1.25 V at 3.0, 3.3 and 3.6 V), 0.010, 0.005 and 0.038 mV at typical, slow_cold and fast_hot in the clean-clone run at commit 0a469c1. Row ``buffer_loop_gain`` now holds, 80.6 dB at fast_hot (85.2 and 86.7 dB at typical and slow_cold), with a phase margin of 64.1 to 68.8 degrees.
+     - Project row ``buffer_line`` on bench ``buffer_line`` (VOUT - HLD from the line over 0.24 to 1.25 V at 3.0, 3.3 and 3.6 V), 0.010, 0.005 and 0.038 mV at typical, slow_cold and fast_hot in the clean-clone run at commit cc512d3. Row ``buffer_loop_gain`` now holds, 80.6 dB at fast_hot (85.2 and 86.7 dB at typical and slow_cold), with a phase margin of 64.1 to 68.8 degrees.
    * - R15
      - The model took the follower, the hold and the buffer as lines through four held levels, which miss the bottom of the span.
      - serious
@@ -330,7 +330,7 @@ The drawn comparator's offset was measured over mismatch samples and found to be
      - With the comparator's offset of the samples (sigma 5.3 mV, up to 17.5 mV at 3 sigma), each CHOP state's null lies 10 to 50 steps away, where V_A - V_B is neither straight nor monotonic in the word (finding 19).
      - serious
      - The offset is removed in the procedure. It measures the offset with the pedestal in LSB, a held code below B against its live neighbours, in each CHOP state, and shifts the live code of each trial by it. Offset storage in the comparator was not chosen, because the latch behind a preamplifier gain of 6 sets most of the offset, which storage at the preamplifier does not remove, and it would add switches on HLD and FOL. The logic already samples CODE at every frame edge, so no logic change was needed. A search takes 246 calibration cycles instead of 144.
-     - Project rows on bench ``model``, which searches with the comparator's offset at its nominal figure and 16 mV either side, 8 seeds each: ``comparator_offset`` (offset left after the shift, at most 1 mV), ``search_word`` (every stored word within one step of the nearest word) and ``search_nearest`` (at least 5 of 8 seeds on it). In the clean-clone run at commit 59bc1a1 every stored word lay within one step of the nearest word at every corner, the offset left was at most 0.92 mV, and 4, 4 and 7 of the 8 seeds stored the nearest word at typical, slow_cold and fast_hot at the worst offset (pending row ``search_nearest``, where the null lies near the middle of a step). The logic bench runs calibration cycles whose two frames carry different codes (figure ``live_code_compares``), and the tests of the procedure measure offsets of 0 and 20 mV either side with and without noise.
+     - Project rows on bench ``model``, which searches with the comparator's offset at its nominal figure and 16 mV either side, 8 seeds each: ``comparator_offset`` (offset left after the shift, at most 1 mV), ``search_word`` (every stored word within one step of the nearest word) and ``search_nearest`` (at least 5 of 8 seeds on it). In the clean-clone run at commit cc512d3 every stored word lay within one step of the nearest word at every corner, the offset left was at most 0.92 mV, and 4, 5 and 7 of the 8 seeds stored the nearest word at typical, slow_cold and fast_hot at the worst offset (pending row ``search_nearest``, where the null lies near the middle of a step at typical). The logic bench runs calibration cycles whose two frames carry different codes (figure ``live_code_compares``), and the tests of the procedure measure offsets of 0 and 20 mV either side with and without noise.
    * - R24
      - The latch was balanced on the extraction by a constant found by trial (``TWIST_BALANCE``), and the layout script routed any netlist through channels and trunks.
      - serious

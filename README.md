@@ -68,7 +68,7 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit cc512d3
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault (a gate bar left off one device) fails LVS; `signoff/redac_core.toml` signed off with SIGNOFF PASS. DRC runs the kit's KLayout deck without its antenna rules, and its density rules only on cells marked as finished tiles, which the core is not. The core measures 126.2 by 443.2 um (doc/redac_core_layout.png). Its comparator is drawn by hand with mirrored latch halves inside a guard ring, and the extraction holds no capacitance between the nets that switch at a decision and the comparator's inputs.
 
-The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.97, 57.86 and 59.85 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. At commit 479a0d4 the settle and follower_settle benches were run again at every crossing, and at an added one, ss with passives wcs at 105 C and 3.0 V, where the other benches have not been run. The other crossings were not run again with the changed follower, hold, buffer and comparator.
+The trim procedure measures the comparator's offset in LSB before it searches the word and shifts the live code of each trial by it. The model bench searches with the comparator's offset at its nominal figure and 16 mV either side, 8 noise seeds each. Every stored word lay within one step of the nearest word, which 4 to 8 of the 8 seeds stored (nearest words 271, 422 and 85 at 27 C and 3.3 V with the typical, slow_cold and fast_hot process and passives), and the offset left after the shift was at most 0.92 mV. The trim and convert benches, which search once in their own runs at the corners themselves, stored 271, 425 and 89. The model bench prints SNDR without noise (quantisation included) beside each word: 58.97, 57.86 and 59.85 dB at the worst words, against the 59.7 dB that the error budget aims at. Each held sample carries 0.248, 0.239 and 0.259 mV rms of noise at typical, slow_cold and fast_hot (the follower's and the buffer's shares at 27 C and 3.3 V in the model bench's parameter files), within the 0.30 mV of the budget. The four planted faults are caught: the buffer's Miller capacitor tied to VSS (buffer_stability), DECISION without the CHOP swap undone (logic_bench), the follower's tail at a tenth of its width (inl_temperature, INL 15.1 and 418.6 LSB at typical and slow_cold against 3 LSB) and the layout fault (LVS). `signoff/redac.toml` ended SIGNOFF OPEN, with every row that failed on the pending list. `signoff/pending` lists every open row with its figure, and the notes in doc/failures record the attempts. The shortest bench of each block was also run at the crossings of the ranges (doc/crossings.md) on the drawn core at commit baff226, and the three runs that failed there were repeated at commit 425aabc after their testbenches were mended. A seventh crossing was added, ss with passives wcs at 105 C and 3.0 V. The settle and follower_settle benches were run again at every crossing at commit 479a0d4, and the hold, rcn_cap, end_charge and follower_loop benches at commit 8b6641a, which also ran the other benches at the added crossing. The comparator, rc, buffer_loop, startup and levels benches were not run again at the first six crossings with the changed follower, hold, buffer and comparator.
 
 | run | CPU or wall time | where it was measured |
 |---|---|---|

@@ -27,30 +27,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | driver and RC network | rc | ss_bcs_cold | tau_drift_pct vdd=3.6 | 0.4908 | at most 0.8 | met on the schematic | baff226 |
 | driver and RC network | rc | ss_bcs_hot | tau_drift_pct vdd=3.0 | 0.4934 | at most 0.8 | met on the schematic | baff226 |
 | driver and RC network | rc | ss_bcs_hot | tau_drift_pct vdd=3.6 | 0.4908 | at most 0.8 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ss_cold_low | end_charge | 0.0095 | at most 0.3 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ss_cold_low | last_digit | 123.75 | at most 50 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ff_hot_low | end_charge | 0.0849 | at most 0.3 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ff_hot_low | last_digit | 137.26 | at most 50 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ff_wcs_cold | end_charge | 0.1804 | at most 0.3 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ff_wcs_cold | last_digit | 222.07 | at most 50 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ff_wcs_hot | end_charge | 0.1445 | at most 0.3 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ff_wcs_hot | last_digit | 195.17 | at most 50 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ss_bcs_cold | end_charge | 0.0619 | at most 0.3 | met on the schematic | baff226 |
-| driver and RC network | end_charge | ss_bcs_cold | last_digit | 99.27 | at most 50 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ss_bcs_hot | end_charge | 13.2613 | at most 0.3 | missed on the schematic | baff226 |
-| driver and RC network | end_charge | ss_bcs_hot | last_digit | 87.28 | at most 50 | missed on the schematic | baff226 |
-| RC network | rcn_cap | ss_cold_low | rcn_nonlinear_cap | 0.4234759 | at most 0.5 | met | baff226 |
-| RC network | rcn_cap | ss_cold_low | end_switch_change | 15.52415 | at most 25 | met | baff226 |
-| RC network | rcn_cap | ff_hot_low | rcn_nonlinear_cap | 0.5023492 | at most 0.5 | missed | baff226 |
-| RC network | rcn_cap | ff_hot_low | end_switch_change | 21.75387 | at most 25 | met | baff226 |
-| RC network | rcn_cap | ff_wcs_cold | rcn_nonlinear_cap | 0.3304679 | at most 0.5 | met | baff226 |
-| RC network | rcn_cap | ff_wcs_cold | end_switch_change | 4.531429 | at most 25 | met | baff226 |
-| RC network | rcn_cap | ff_wcs_hot | rcn_nonlinear_cap | 0.3987073 | at most 0.5 | met | baff226 |
-| RC network | rcn_cap | ff_wcs_hot | end_switch_change | 10.89779 | at most 25 | met | baff226 |
-| RC network | rcn_cap | ss_bcs_cold | rcn_nonlinear_cap | 0.4672681 | at most 0.5 | met | baff226 |
-| RC network | rcn_cap | ss_bcs_cold | end_switch_change | 15.51148 | at most 25 | met | baff226 |
-| RC network | rcn_cap | ss_bcs_hot | rcn_nonlinear_cap | 0.5772168 | at most 0.5 | missed | baff226 |
-| RC network | rcn_cap | ss_bcs_hot | end_switch_change | 29.76338 | at most 25 | missed | baff226 |
 | comparator | comparator | ff_hot_low | comparator_decision | 3.118 | at most 30 | met | baff226 |
 | comparator | comparator | ff_hot_low | comparator_kickback | 0.0821 | at most 0.1 | met | baff226 |
 | comparator | comparator | ff_hot_low | comparator_overdrive | 0 | at most 0 | met | baff226 |
@@ -63,18 +39,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | comparator | comparator | ss_bcs_hot | comparator_decision | 4.47 | at most 30 | met | baff226 |
 | comparator | comparator | ss_bcs_hot | comparator_kickback | 0.0865 | at most 0.1 | met | baff226 |
 | comparator | comparator | ss_bcs_hot | comparator_overdrive | 0 | at most 0 | met | baff226 |
-| follower | follower_loop | ss_cold_low | follower_stability | 64.5415 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ss_cold_low | follower_loop_gain | 75.6113 | at least 80 | missed on the schematic | baff226 |
-| follower | follower_loop | ff_hot_low | follower_stability | 65.7294 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ff_hot_low | follower_loop_gain | 68.3196 | at least 80 | missed on the schematic | baff226 |
-| follower | follower_loop | ff_wcs_cold | follower_stability | 66.5007 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ff_wcs_cold | follower_loop_gain | 75.9499 | at least 80 | missed on the schematic | baff226 |
-| follower | follower_loop | ff_wcs_hot | follower_stability | 67.5586 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ff_wcs_hot | follower_loop_gain | 68.7187 | at least 80 | missed on the schematic | baff226 |
-| follower | follower_loop | ss_bcs_cold | follower_stability | 61.9276 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ss_bcs_cold | follower_loop_gain | 74.633 | at least 80 | missed on the schematic | baff226 |
-| follower | follower_loop | ss_bcs_hot | follower_stability | 65.7132 | at least 60 | met on the schematic | baff226 |
-| follower | follower_loop | ss_bcs_hot | follower_loop_gain | 66.2942 | at least 80 | missed on the schematic | baff226 |
 | buffer | buffer_loop | ss_cold_low | buffer_stability | 71.1626 | at least 60 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_cold_low | buffer_loop_gain | 84.341 | at least 80 | met on the schematic | baff226 |
 | buffer | buffer_loop | ff_hot_low | buffer_stability | 72.912 | at least 60 | met on the schematic | baff226 |
@@ -87,18 +51,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | buffer | buffer_loop | ss_bcs_cold | buffer_loop_gain | 83.4559 | at least 80 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_bcs_hot | buffer_stability | 71.0906 | at least 60 | met on the schematic | baff226 |
 | buffer | buffer_loop | ss_bcs_hot | buffer_loop_gain | 72.0568 | at least 80 | missed on the schematic | baff226 |
-| hold | hold | ff_hot_low | hold_pedestal | 0.112 | at most 0.5 | met on the schematic | baff226 |
-| hold | hold | ff_hot_low | hold_pedestal_change | 0.1082 | at most 0.098 | missed on the schematic | baff226 |
-| hold | hold | ff_hot_low | hold_droop | 0.057 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_cold | hold_pedestal | 0.0831 | at most 0.5 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_cold | hold_pedestal_change | 0.0641 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_cold | hold_droop | 0.0019 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_hot | hold_pedestal | 0.0328 | at most 0.5 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_hot | hold_pedestal_change | 0.0328 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ff_wcs_hot | hold_droop | 0.048 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ss_bcs_hot | hold_pedestal | 0.089 | at most 0.5 | met on the schematic | baff226 |
-| hold | hold | ss_bcs_hot | hold_pedestal_change | 0.0826 | at most 0.098 | met on the schematic | baff226 |
-| hold | hold | ss_bcs_hot | hold_droop | 0.0057 | at most 0.098 | met on the schematic | baff226 |
 | bias | startup | ss_cold_low | bias_startup | 0.1892 | at most 10 | met on the schematic | baff226 |
 | bias | startup | ff_hot_low | bias_startup | 0.2193 | at most 10 | met on the schematic | baff226 |
 | bias | startup | ff_wcs_cold | bias_startup | 0.2209 | at most 10 | met on the schematic | baff226 |
@@ -117,10 +69,6 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | comparator | comparator | ss_bcs_cold | comparator_decision | 2.978 | at most 30 | met | 425aabc |
 | comparator | comparator | ss_bcs_cold | comparator_kickback | 0.081 | at most 0.1 | met | 425aabc |
 | comparator | comparator | ss_bcs_cold | comparator_overdrive | 0 | at most 0 | met | 425aabc |
-| hold | hold | ss_cold_low | hold_pedestal | 0.0746 | at most 0.5 | met on the schematic | 425aabc |
-| hold | hold | ss_cold_low | hold_pedestal_change | 0.0505 | at most 0.098 | met on the schematic | 425aabc |
-| hold | hold | ss_cold_low | hold_droop | 0.003 | at most 0.098 | met on the schematic | 425aabc |
-| hold | hold | ss_bcs_cold | (none) |  |  | failed: Not a sign-off. Schematic of redac_bias, redac_follower, sg13g2_buf_1, redac_level_up, redac_hold and 1 more; runs in build/signoff/redac_crossings.sim.hold/spec | 425aabc |
 | hold and buffer | settle | ss_cold_low | buffer_settling | 285.2031 | at most 1000 | met on the schematic | 479a0d4 |
 | hold and buffer | settle | ff_hot_low | buffer_settling | 270.6591 | at most 1000 | met on the schematic | 479a0d4 |
 | hold and buffer | settle | ff_wcs_cold | buffer_settling | 345.5442 | at most 1000 | met on the schematic | 479a0d4 |
@@ -135,3 +83,74 @@ Each block's shortest testbench was run once at the crossings of the ranges belo
 | follower and hold | follower_settle | ss_bcs_cold | follower_settling | 0.0045 | at most 0.1 | met on the schematic | 479a0d4 |
 | follower and hold | follower_settle | ss_bcs_hot | follower_settling | 0.0019 | at most 0.1 | met on the schematic | 479a0d4 |
 | follower and hold | follower_settle | ss_wcs_hot | follower_settling | 0.0082 | at most 0.1 | met on the schematic | 479a0d4 |
+| driver and RC network | rc | ss_wcs_hot | tau_drift_pct vdd=3.0 | 0.4302 | at most 0.8 | met on the schematic | 8b6641a |
+| driver and RC network | rc | ss_wcs_hot | tau_drift_pct vdd=3.6 | 0.4343 | at most 0.8 | met on the schematic | 8b6641a |
+| comparator | comparator | ss_wcs_hot | comparator_decision | 3.299 | at most 30 | met | 8b6641a |
+| comparator | comparator | ss_wcs_hot | comparator_kickback | 0.0133 | at most 0.1 | met | 8b6641a |
+| comparator | comparator | ss_wcs_hot | comparator_overdrive | 0 | at most 0 | met | 8b6641a |
+| buffer | buffer_loop | ss_wcs_hot | buffer_stability | 70.204 | at least 60 | met on the schematic | 8b6641a |
+| buffer | buffer_loop | ss_wcs_hot | buffer_loop_gain | 83.0948 | at least 80 | met on the schematic | 8b6641a |
+| bias | startup | ss_wcs_hot | bias_startup | 0.225 | at most 10 | met on the schematic | 8b6641a |
+| level shifters | levels | ss_wcs_hot | level_delay | 1.38459 | at most 20 | met on the schematic | 8b6641a |
+| hold | hold | ss_cold_low | hold_pedestal | 0.276 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ss_cold_low | hold_pedestal_change | 0.0864 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_cold_low | hold_droop | 0 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ff_hot_low | hold_pedestal | 0.368 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ff_hot_low | hold_pedestal_change | 0.1126 | at most 0.098 | missed on the schematic | 8b6641a |
+| hold | hold | ff_hot_low | hold_droop | 0.051 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_cold | hold_pedestal | 0.3058 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_cold | hold_pedestal_change | 0.0268 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_cold | hold_droop | 0.0037 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_hot | hold_pedestal | 0.328 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_hot | hold_pedestal_change | 0.0403 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ff_wcs_hot | hold_droop | 0.04 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_cold | hold_pedestal | 0.296 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_cold | hold_pedestal_change | 0.0946 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_cold | hold_droop | 0 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_hot | hold_pedestal | 0.283 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_hot | hold_pedestal_change | 0.0712 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_bcs_hot | hold_droop | 0.012 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_wcs_hot | hold_pedestal | 0.259 | at most 0.5 | met on the schematic | 8b6641a |
+| hold | hold | ss_wcs_hot | hold_pedestal_change | 0.0728 | at most 0.098 | met on the schematic | 8b6641a |
+| hold | hold | ss_wcs_hot | hold_droop | 0.0098 | at most 0.098 | met on the schematic | 8b6641a |
+| RC network | rcn_cap | ss_cold_low | rcn_nonlinear_cap | 0.4234759 | at most 0.5 | met | 8b6641a |
+| RC network | rcn_cap | ss_cold_low | end_switch_change | 15.52415 | at most 25 | met | 8b6641a |
+| RC network | rcn_cap | ff_hot_low | rcn_nonlinear_cap | 0.5023492 | at most 0.5 | missed | 8b6641a |
+| RC network | rcn_cap | ff_hot_low | end_switch_change | 21.75387 | at most 25 | met | 8b6641a |
+| RC network | rcn_cap | ff_wcs_cold | rcn_nonlinear_cap | 0.3304679 | at most 0.5 | met | 8b6641a |
+| RC network | rcn_cap | ff_wcs_cold | end_switch_change | 4.531429 | at most 25 | met | 8b6641a |
+| RC network | rcn_cap | ff_wcs_hot | rcn_nonlinear_cap | 0.3987073 | at most 0.5 | met | 8b6641a |
+| RC network | rcn_cap | ff_wcs_hot | end_switch_change | 10.89779 | at most 25 | met | 8b6641a |
+| RC network | rcn_cap | ss_bcs_cold | rcn_nonlinear_cap | 0.4672681 | at most 0.5 | met | 8b6641a |
+| RC network | rcn_cap | ss_bcs_cold | end_switch_change | 15.51148 | at most 25 | met | 8b6641a |
+| RC network | rcn_cap | ss_bcs_hot | rcn_nonlinear_cap | 0.5772168 | at most 0.5 | missed | 8b6641a |
+| RC network | rcn_cap | ss_bcs_hot | end_switch_change | 29.76338 | at most 25 | missed | 8b6641a |
+| RC network | rcn_cap | ss_wcs_hot | rcn_nonlinear_cap | 0.4780495 | at most 0.5 | met | 8b6641a |
+| RC network | rcn_cap | ss_wcs_hot | end_switch_change | 30.23319 | at most 25 | missed | 8b6641a |
+| driver and RC network | end_charge | ss_cold_low | end_charge | 0.0091 | at most 0.3 | met on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_cold_low | last_digit | 123.7 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_hot_low | end_charge | 0.0834 | at most 0.3 | met on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_hot_low | last_digit | 137.27 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_wcs_cold | end_charge | 0.1825 | at most 0.3 | met on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_wcs_cold | last_digit | 222.06 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_wcs_hot | end_charge | 0.144 | at most 0.3 | met on the schematic | 8b6641a |
+| driver and RC network | end_charge | ff_wcs_hot | last_digit | 195.02 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_bcs_cold | end_charge | 0.0622 | at most 0.3 | met on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_bcs_cold | last_digit | 98.94 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_bcs_hot | end_charge | 13.2533 | at most 0.3 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_bcs_hot | last_digit | 87.2 | at most 50 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_wcs_hot | end_charge | 8.1503 | at most 0.3 | missed on the schematic | 8b6641a |
+| driver and RC network | end_charge | ss_wcs_hot | last_digit | 111.96 | at most 50 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ss_cold_low | (none) |  |  | failed: Not a sign-off. Schematic of redac_bias, redac_follower, redac_hold, redac_buffer; runs in build/signoff/redac_crossings.sim.follower_loop/spec | 8b6641a |
+| follower | follower_loop | ff_hot_low | follower_stability | 65.8578 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ff_hot_low | follower_loop_gain | 68.4135 | at least 80 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ff_wcs_cold | follower_stability | 66.5929 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ff_wcs_cold | follower_loop_gain | 76.0746 | at least 80 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ff_wcs_hot | follower_stability | 67.3301 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ff_wcs_hot | follower_loop_gain | 68.7316 | at least 80 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ss_bcs_cold | follower_stability | 62.0009 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ss_bcs_cold | follower_loop_gain | 74.814 | at least 80 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ss_bcs_hot | follower_stability | 65.5992 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ss_bcs_hot | follower_loop_gain | 66.3895 | at least 80 | missed on the schematic | 8b6641a |
+| follower | follower_loop | ss_wcs_hot | follower_stability | 69.5472 | at least 60 | met on the schematic | 8b6641a |
+| follower | follower_loop | ss_wcs_hot | follower_loop_gain | 69.5344 | at least 80 | missed on the schematic | 8b6641a |
